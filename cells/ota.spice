@@ -48,14 +48,14 @@ XSo4  X2  CHN  F1   VDD  sg13_lv_pmos w=1u l=0.13u
 * ==============================================================================
 * Cascodes and mirror
 * ==============================================================================
-* PMOS cascodes at the unit's density: the sources keep about 0.25 V (VCP = VBP - 0.25 V)
-XMc1  D1  VCP  F1   VDD  sg13_lv_pmos w=2u l=1u
-XMc2  OUT VCP  F2   VDD  sg13_lv_pmos w=2u l=1u
+* PMOS cascodes at twice the unit's density: sources held near VDD - 0.24 V, top of swing about VDD - 0.35 V
+XMc1  D1  VCP  F1   VDD  sg13_lv_pmos w=1u l=1u
+XMc2  OUT VCP  F2   VDD  sg13_lv_pmos w=1u l=1u
 * NMOS cascodes denser than the VBN unit: the mirror's drains sit near 0.15 V for swing down to 0.25 V (DR-14)
 XMnc1 D1  VCN  N1   VSS  sg13_lv_nmos w=0.5u l=1u
 XMnc2 OUT VCN  N2   VSS  sg13_lv_nmos w=0.5u l=1u
-* wide-swing mirror: wide, weak inversion, low Vdsat
-XMn1  N1  D1   VSS  VSS  sg13_lv_nmos w=4u l=2u ng=2
-XMn2  N2  D1   VSS  VSS  sg13_lv_nmos w=4u l=2u ng=2
+* wide-swing mirror: twice the unit's density, so its Vgs (on D1) keeps the cascodes saturated
+XMn1  N1  D1   VSS  VSS  sg13_lv_nmos w=1u l=4u
+XMn2  N2  D1   VSS  VSS  sg13_lv_nmos w=1u l=4u
 
 .ends ota
