@@ -27,14 +27,14 @@ XSi4  G2  CHN  INP  INP  sg13_lv_pmos w=2u l=0.13u
 XM1   X1  G1   T    VSS  sg13_lv_nmos w=6u l=0.5u ng=2
 XM2   X2  G2   T    VSS  sg13_lv_nmos w=6u l=0.5u ng=2
 * tail: 5 units of VBN (2.5 uA); plain sink, the pair's source sits near 0.35 V
-XMt   T   VBN  VSS  VSS  sg13_lv_nmos w=5u l=2u ng=5
+XMt   T   VBN  VSS  VSS  sg13_lv_nmos w=4u l=2u ng=4
 
 * ==============================================================================
 * Folding sources
 * ==============================================================================
 * 3.5 units of VBP (1.75 uA): 1.25 uA to the pair, 0.5 uA down each folded branch
-XMp1  X1  VBP  VDD  VDD  sg13_lv_pmos w=7u l=2u ng=2
-XMp2  X2  VBP  VDD  VDD  sg13_lv_pmos w=7u l=2u ng=2
+XMp1  X1  VBP  VDD  VDD  sg13_lv_pmos w=6u l=2u ng=3
+XMp2  X2  VBP  VDD  VDD  sg13_lv_pmos w=6u l=2u ng=3
 
 * ==============================================================================
 * Output chopper (folding nodes, near VDD - 0.25 V)
@@ -55,7 +55,7 @@ XMc2  OUT VCP  F2   VDD  sg13_lv_pmos w=1u l=1u
 XMnc1 D1  VCN  N1   VSS  sg13_lv_nmos w=0.5u l=1u
 XMnc2 OUT VCN  N2   VSS  sg13_lv_nmos w=0.5u l=1u
 * wide-swing mirror: twice the unit's density, so its Vgs (on D1) keeps the cascodes saturated
-XMn1  N1  D1   VSS  VSS  sg13_lv_nmos w=1u l=4u
-XMn2  N2  D1   VSS  VSS  sg13_lv_nmos w=1u l=4u
+XMn1  N1  D1   VSS  VSS  sg13_lv_nmos w=0.5u l=2u
+XMn2  N2  D1   VSS  VSS  sg13_lv_nmos w=0.5u l=2u
 
 .ends ota

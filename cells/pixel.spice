@@ -10,11 +10,10 @@ Xbias  VDD VSS VBN VBP VCN VCP bias_ref
 Xdac   VREF VSPAN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VTH VDD VSS dac6
 
 * ==============================================================================
-* Integrator, comparator, dump timing
+* Core (VOUT and VINT joined here), dump timing
 * ==============================================================================
-Xctia  IN VINT VREF VTH INIT ARM PHI_P PHI_A PHI_D VBN VBP VCN VCP VDD VSS ctia
-Xcmp   VINT VREF INIT COMP VBN VBP VDD VSS comparator
-Xos    COMP ARM INIT PULSE PHI_P PHI_A PHI_D VBN VBP VDD VSS oneshot
+Xcore  IN VINT VINT VREF VTH INIT PHI_P PHI_A PHI_D CHP CHN COMP VBN VBP VCN VCP VDD VSS core
+Xos    COMP INIT PULSE PHI_P PHI_A PHI_D CHP CHN VBN VBP VDD VSS oneshot
 
 * ==============================================================================
 * Wire-load estimates until the core is drawn
@@ -28,6 +27,8 @@ Cw_cmp COMP  VSS  1f
 Cw_pp  PHI_P VSS  2f
 Cw_pa  PHI_A VSS  2f
 Cw_pd  PHI_D VSS  2f
+Cw_chp CHP   VSS  2f
+Cw_chn CHN   VSS  2f
 * bias lines run across the pixel
 Cw_bn  VBN   VSS  5f
 Cw_bp  VBP   VDD  5f

@@ -1,0 +1,72 @@
+startup: reference start-up time after the supply reaches 1.08 V
+* ------------------------------------------------------------------------------
+* startup.sp : bias_ref start-up from a supply ramp, and supply sensitivity
+* ------------------------------------------------------------------------------
+* Supply ramps from 0 to {vdd} in {ramp} (1 us or 100 us); tran with uic, all nodes at 0. The reference current is
+* the VBN copy in a unit NMOS held at 0.6 V. t_us: from VDD crossing 1.08 V to the copy entering, and staying in,
+* 2 % of its final value (DR-9). iref_ua: the final copy. iref_dvdd_pct: |change| of the copy over a DC sweep of
+* VDD from 1.08 V to 1.32 V (DR-9, limit 1 %). The lines carry the pixel's load (10 unit gates on VBN and VBP,
+* 5 cascode gates on VCN and VCP).
+
+Vdd   vdd 0 pwl(0 0 {ramp} {vdd})
+Xb    vdd 0 vbn vbp vcn vcp bias_ref
+
+* ==============================================================================
+* Reference copy
+* ==============================================================================
+Vm    dm 0 0.6
+XMm   dm vbn 0 0 sg13_lv_nmos w=1u l=2u
+
+* ==============================================================================
+* Pixel loads on the bias lines
+* ==============================================================================
+XLn1  vdd vbn 0 0 sg13_lv_nmos w=1u l=2u
+XLn2  vdd vbn 0 0 sg13_lv_nmos w=1u l=2u
+XLn3  vdd vbn 0 0 sg13_lv_nmos w=1u l=2u
+XLn4  vdd vbn 0 0 sg13_lv_nmos w=1u l=2u
+XLn5  vdd vbn 0 0 sg13_lv_nmos w=1u l=2u
+XLn6  vdd vbn 0 0 sg13_lv_nmos w=1u l=2u
+XLn7  vdd vbn 0 0 sg13_lv_nmos w=1u l=2u
+XLn8  vdd vbn 0 0 sg13_lv_nmos w=1u l=2u
+XLn9  vdd vbn 0 0 sg13_lv_nmos w=1u l=2u
+XLn10 vdd vbn 0 0 sg13_lv_nmos w=1u l=2u
+XLp1  0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XLp2  0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XLp3  0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XLp4  0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XLp5  0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XLp6  0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XLp7  0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XLp8  0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XLp9  0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XLp10 0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
+Ccn   vcn 0 25f
+Ccp   vcp vdd 25f
+
+.save v(vdd) i(vm)
+.csparam rampv={ramp}
+.csparam vsup={vdd}
+.control
+let t108 = rampv*1.08/vsup
+let tstop = rampv + 40u
+tran 10n $&tstop uic
+let ic = -i(vm)
+let tfin = tstop - 2u
+meas tran ifin avg ic from=$&tfin to=$&tstop
+let ierr = abs(ic - ifin)/ifin
+meas tran tlast when ierr=0.02 cross=LAST
+let iref_ua = ifin*1e6
+print iref_ua
+if tlast < t108
+  let t_us = 0
+else
+  let t_us = (tlast - t108)*1e6
+end
+print t_us
+dc vdd 1.08 1.32 0.01
+let idc = -i(vm)
+let n = length(idc) - 1
+let iref_dvdd_pct = abs(idc[n] - idc[0])/idc[0]*100
+print iref_dvdd_pct
+.endc
+.end
