@@ -4,8 +4,8 @@ startup: reference start-up time after the supply reaches 1.08 V
 * ------------------------------------------------------------------------------
 * Supply ramps from 0 to {vdd} in {ramp} (1 us or 100 us); tran with uic, all nodes at 0. The reference current is
 * the VBN copy in a unit NMOS held at 0.6 V. t_us: from VDD crossing 1.08 V to the copy entering, and staying in,
-* 2 % of its final value (DR-9). iref_ua: the final copy. iref_dvdd_pct: |change| of the copy over a DC sweep of
-* VDD from 1.08 V to 1.32 V (DR-9, limit 1 %). The lines carry the pixel's load (10 unit gates on VBN and VBP,
+* 2 % of its final value (DR-9). iref_ua: the final copy. The supply sensitivity is
+* the bias_ref bench's (DR-9). The lines carry the pixel's load (10 unit gates on VBN and VBP,
 * 5 cascode gates on VCN and VCP).
 
 Vdd   vdd 0 pwl(0 0 {ramp} {vdd})
@@ -63,10 +63,5 @@ else
   let t_us = (tlast - t108)*1e6
 end
 print t_us
-dc vdd 1.08 1.32 0.01
-let idc = -i(vm)
-let n = length(idc) - 1
-let iref_dvdd_pct = abs(idc[n] - idc[0])/idc[0]*100
-print iref_dvdd_pct
 .endc
 .end
