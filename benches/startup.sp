@@ -1,6 +1,6 @@
 startup: reference start-up time after the supply reaches 1.08 V
 * ------------------------------------------------------------------------------
-* startup.sp : bias_ref start-up from a supply ramp, and supply sensitivity
+* startup.sp : bias_ref start-up from a supply ramp
 * ------------------------------------------------------------------------------
 * Supply ramps from 0 to {vdd} in {ramp} (1 us or 100 us); tran with uic, all nodes at 0. The reference current is
 * the VBN copy in a unit NMOS held at 0.6 V. t_us: from VDD crossing 1.08 V to the copy entering, and staying in,
