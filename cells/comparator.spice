@@ -1,15 +1,6 @@
 * ------------------------------------------------------------------------------
 * comparator.spice : two-stage continuous-time comparator, clamped by INIT
 * ------------------------------------------------------------------------------
-* INP = VINT, INM = VREF. COMP high when INP > INM. Stage 1: NMOS pair, PMOS mirror
-* load. Stage 2: PMOS common source into an Iu/2 NMOS sink. Output: inverter limited
-* by unit sources. INIT high: stage 2's sink is cut and Y is pulled to VDD, so COMP
-* is low and only the pair's tail draws current (DR-1).
-* Budget: about 1 uA at tt (tail Iu, stage 2 Iu/2, output stage only while switching);
-* 0.80 uA at tt, 0.54 uA with INIT high (benches/comparator.sp).
-* Delay <= 50 ns at a 0.2 V/us ramp at every corner: 30 ns tt, 35 ns ss_cold, 25 ns
-* ff_hot (benches/comparator.sp). Load on VINT a few fF (DR-3): 3.6 fF at tt (same).
-* Ports: INP INM INIT COMP VBN VBP VDD VSS
 .subckt comparator INP INM INIT COMP VBN VBP VDD VSS
 
 * ==============================================================================
