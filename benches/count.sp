@@ -33,7 +33,7 @@ Vth2   vth2   0      0.501
 Vint2  vint2  0      dc 0.5 ac 1
 Vin2   in2    0      0.70
 
-.save v(pulse) v(in) v(vref) v(vdd) v(xpix.vth) v(xpix.phi_p) v(xpix.phi_d) v(xpix.chp)
+.save v(pulse) v(in) v(vref) v(vdd) v(xpix.vth) v(xpix.phi_p) v(xpix.phi_d) v(xpix.chp) i(vin2)
 
 .control
 let fails = 0
@@ -41,7 +41,7 @@ let fails = 0
 * ----- Cint between the VINT and IN pins ---------------------------------------
 ac lin 1 1meg 1meg
 let cint = abs(imag(i(vin2)))/(2*pi*1e6)
-let cint_ff = real(cint[0])*1e15
+let cint_ff = real(cint)*1e15
 print cint_ff
 set cint_v = "$&cint_ff"
 destroy
@@ -61,7 +61,9 @@ foreach ival 5e-10 2e-9 1e-8
   let chp3 = -1
   meas tran t3 when v(pulse)=$&vh rise=3
   meas tran t7 when v(pulse)=$&vh rise=7
-  meas tran vth find v(vref)-v(xpix.vth) when v(xpix.phi_p)=$&vh fall=5
+  let vthv = v(vref) - v(xpix.vth)
+  let ein = v(in) - v(vref)
+  meas tran vth find vthv when v(xpix.phi_p)=$&vh fall=5
   meas tran chp3 find v(xpix.chp) at=$&t3
   if t3 <= 0 or t7 <= t3 or vth <= 0
     echo "count: pulses 3 to 7 or Vth not found at I = $ival"
@@ -73,8 +75,8 @@ foreach ival 5e-10 2e-9 1e-8
   * tracking error: V(IN) - VREF at PHI_D's fall, mean of a chopper pair
   let e3 = 0
   let e4 = 0
-  meas tran e3 find v(in)-v(vref) when v(xpix.phi_d)=$&vh fall=4
-  meas tran e4 find v(in)-v(vref) when v(xpix.phi_d)=$&vh fall=5
+  meas tran e3 find ein when v(xpix.phi_d)=$&vh fall=4
+  meas tran e4 find ein when v(xpix.phi_d)=$&vh fall=5
   let epair_mv = 1e3*(e3 + e4)/2
   let state3 = chp3 > vh
   set rate_$k = "$&rate"

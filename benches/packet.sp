@@ -101,7 +101,7 @@ Rdrv   drv    vint   1e12
 Vhold  hold   0      0.70
 Rhold  hold   in     1e12
 
-.save v(vint) v(in) v(vref) v(vth) v(php) v(phd) v(chp) v(trig) v(vdd)
+.save v(vint) v(in) v(vref) v(vth) v(php) v(phd) v(chp) v(trig) v(vdd) i(vhold)
 
 .control
 * ----- Cint between this core's VINT and IN pins -------------------------------
@@ -109,7 +109,7 @@ alter rdrv = 1e-3
 alter rhold = 1e-3
 ac lin 1 1meg 1meg
 let cint = abs(imag(i(vhold)))/(2*pi*1e6)
-let cint_ff = real(cint[0])*1e15
+let cint_ff = real(cint)*1e15
 set cint_v = "$&cint_ff"
 destroy
 alter rdrv = 1e12
@@ -133,7 +133,8 @@ meas tran vim find v(vint) at=$&tm
 meas tran vnm find v(in) at=$&tm
 let nphd = 0
 meas tran nphd when v(phd)=$&vh rise=5
-meas tran vth_v find v(vref)-v(vth) when v(php)=$&vh fall=3
+let vthv = v(vref) - v(vth)
+meas tran vth_v find vthv when v(php)=$&vh fall=3
 let cint_ff = $cint_v
 let cin_other = 165e-15
 let idt = (50e-12 + 10e-9)*(tb - ta)
