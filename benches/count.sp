@@ -51,8 +51,9 @@ set k = 0
 foreach ival 5e-10 2e-9 1e-8
   alterparam idet = $ival
   reset
-  let tper = 50e-15*0.2/($ival + 50e-12)
-  let tstop = 2.4e-6 + 7.4*tper
+  * a period of 60 fF x 0.21 V, longer than any corner's, so pulse 7 always comes
+  let tper = 60e-15*0.21/($ival + 50e-12)
+  let tstop = 2.4e-6 + 7.5*tper
   tran 2n $&tstop
   let vh = v(vdd)[length(v(vdd))-1]/2
   let t3 = -1
@@ -78,7 +79,7 @@ foreach ival 5e-10 2e-9 1e-8
   meas tran e3 find ein when v(xpix.phi_d)=$&vh fall=4
   meas tran e4 find ein when v(xpix.phi_d)=$&vh fall=5
   let epair_mv = 1e3*(e3 + e4)/2
-  let state3 = chp3 > vh
+  let state3 = floor(chp3/(2*vh) + 0.5)
   set rate_$k = "$&rate"
   set vth_$k = "$&vth"
   set epair_$k = "$&epair_mv"
