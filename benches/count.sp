@@ -2,11 +2,12 @@ count: count-rate error at 10 nA, code 27, after two-point calibration at 0.5 an
 * ------------------------------------------------------------------------------
 * count.sp : count rate of the pixel against (I + Idark) / (Cint Vth)
 * ------------------------------------------------------------------------------
-* The pixel runs from INIT at 0.5, 2 and 10 nA, code 27. Each rate is four periods,
-* counted pulses 3 to 7, which start in chopper state 1 after the frame-start dump
-* and two counted dumps. Cint is the capacitance between a second core's VINT and IN
-* pins (.ac at 1 MHz, VINT driven, IN held); Vth = V(VREF) - V(VTH) on the pixel as
-* PHI_P falls. err_pct is the absolute error at 10 nA after the two-point calibration.
+* The pixel runs from INIT at 0.5, 2 and 10 nA, code 27. Each rate is two periods,
+* counted pulses 3 to 5, a chopper pair that starts in the state printed. Cint is the
+* capacitance between a second core's VINT and IN pins (.ac at 1 MHz, VINT driven, IN
+* held). Vth = V(VREF) - V(VTH) on the pixel 20 ns before PHI_P falls, so that the
+* switch's charge injection is not read. err_pct is the absolute error at 10 nA after
+* the two-point calibration; V(IN) - VREF at PHI_D's fall is the mean of dumps 3 and 4.
 .include cells/ctia.spice
 .include cells/core.spice
 .include cells/pixel.spice
@@ -51,27 +52,30 @@ set k = 0
 foreach ival 5e-10 2e-9 1e-8
   alterparam idet = $ival
   reset
-  * a period of 60 fF x 0.21 V, longer than any corner's, so pulse 7 always comes
+  * a period of 60 fF x 0.21 V, longer than any corner's, so pulse 5 always comes
   let tper = 60e-15*0.21/($ival + 50e-12)
-  let tstop = 2.4e-6 + 7.5*tper
+  let tstop = 2.4e-6 + 5.5*tper
   tran 2n $&tstop
   let vh = v(vdd)[length(v(vdd))-1]/2
   let t3 = -1
-  let t7 = -1
+  let t5 = -1
+  let tpf = -1
   let vth = -1
   let chp3 = -1
   meas tran t3 when v(pulse)=$&vh rise=3
-  meas tran t7 when v(pulse)=$&vh rise=7
+  meas tran t5 when v(pulse)=$&vh rise=5
+  meas tran tpf when v(xpix.phi_p)=$&vh fall=4
   let vthv = v(vref) - v(xpix.vth)
   let ein = v(in) - v(vref)
-  meas tran vth find vthv when v(xpix.phi_p)=$&vh fall=5
+  let tvth = tpf - 20e-9
+  meas tran vth find vthv at=$&tvth
   meas tran chp3 find v(xpix.chp) at=$&t3
-  if t3 <= 0 or t7 <= t3 or vth <= 0
-    echo "count: pulses 3 to 7 or Vth not found at I = $ival"
+  if t3 <= 0 or t5 <= t3 or tpf <= 0 or vth <= 0
+    echo "count: pulses 3 to 5 or Vth not found at I = $ival"
     let fails = fails + 1
     let rate = 0
   else
-    let rate = 4/(t7 - t3)
+    let rate = 2/(t5 - t3)
   end
   * tracking error: V(IN) - VREF at PHI_D's fall, mean of a chopper pair
   let e3 = 0
@@ -90,7 +94,8 @@ foreach ival 5e-10 2e-9 1e-8
 end
 
 * ----- reference and two-point calibration -------------------------------------
-let cint = $cint_v*1e-15
+let cint_ff = $cint_v
+let cint = cint_ff*1e-15
 let i_0 = 5e-10 + 50e-12
 let i_1 = 2e-9 + 50e-12
 let i_2 = 1e-8 + 50e-12
@@ -118,11 +123,13 @@ let q_per_count_fc = 1e15*(i_1 - i_0)/($rate_1 - $rate_0)
 let ein_mv_0p5n = $epair_0
 let ein_mv_2n = $epair_1
 let ein_mv_10n = $epair_2
-let chopper_state_at_start = $state_0 + $state_1 + $state_2
+let chopper_state_0p5n = $state_0
+let chopper_state_2n = $state_1
+let chopper_state_10n = $state_2
 print cint_ff vth_mv
 print rate_khz_0p5n ideal_khz_0p5n rate_khz_2n ideal_khz_2n rate_khz_10n ideal_khz_10n
 print cpp_0p5n cpp_2n cpp_10n cpp_ideal q_per_count_fc gain
-print ein_mv_0p5n ein_mv_2n ein_mv_10n chopper_state_at_start
+print ein_mv_0p5n ein_mv_2n ein_mv_10n chopper_state_0p5n chopper_state_2n chopper_state_10n
 print raw_err_10n_pct
 if fails > 0
   echo "count: $&fails runs failed"
