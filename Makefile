@@ -7,7 +7,7 @@ CONFIG  := signoff/pixel.toml
 PITCH_UM2   := 3025
 RESERVE_UM2 := 300
 
-.PHONY: sim test pytest signoff area clean
+.PHONY: sim test pytest signoff area packet-path clean
 
 # pixel at typical from INIT, current sweep at code 27
 sim:
@@ -22,6 +22,10 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 	@echo "== signoff/pending (open rows)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
+
+# the pin-level packet against the charge through its switches, once at tt (DR-16)
+packet-path:
+	$(SIGNOFF) sim $(CONFIG) packet_path --corner tt --schematic
 
 # counted footprints against the pitch less the reserve (DR-10, DR-12)
 area:
