@@ -9,7 +9,9 @@ The plan of the Algip pixel was reviewed before any circuit was drawn, in three 
 only the specification and the plan. Each finding below holds a failing case worked by hand (DR-2 also by an ngspice
 operating point on the kit's models), the fix that the plan now carries, and the test or run that covers it. The
 result column gives the present state of that test, with the run that made it; "not yet covered" names the step of
-the order of work (1 first cut, 2 corners and layout, 3 logic, model and datasheet) that will cover it.
+the order of work (1 first cut, 2 corners and layout, 3 logic, model and datasheet) that will cover it. Every figure
+is from the schematic, by ``signoff sim signoff/pixel.toml BENCH`` at the corners named, on the netlists of this
+revision.
 
 Severity follows the review: critical (the pixel does not work), high (a row of the specification is missed or
 judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
@@ -29,8 +31,10 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - critical
      - One-shot level-triggered and re-arming after t_P,min; one uncounted frame-start dump on ARM, raised at least
        20 ns after S_R opens; no new trigger during INIT; comparator output clamped low in INIT.
-     - Frame-start bench over 30 seeds and the over-range sweep: not yet covered (step 2). The one-shot's frame-start
-       dump, re-firing and clamp are printed by the oneshot bench (see result table below).
+     - Oneshot bench, five corners: no PULSE in the frame-start dump, re-firing with COMP held high at 2.54 MHz or
+       more. Comparator bench, five corners: COMP stays below 0.2 mV during INIT, and its current in INIT (0.26 to
+       1.12 uA) is below its running bias. Frame-start bench over 30 seeds and the over-range sweep: not yet
+       covered (step 2).
    * - 2
      - An offset stored on a floating node is discharged by gate tunnelling (7 to 182 pA into an 8/2 um gate), and
        V(IN) follows it into every packet.
@@ -43,27 +47,31 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        150 fF load e reached 1.8 to 3 mV at 10 nA.
      - high
      - No load added to VINT; gm / (1 + C_L / Cint) at least 15 uS at ss_cold; the term kept in the count budget.
-     - Count bench prints the pair mean of V(IN) - VREF at PHI_D's fall at 0.5, 2 and 10 nA; the 1 and 5 nA points at
-       ss_cold: not yet covered (step 2).
+     - Count bench, five corners: the pair mean of V(IN) - VREF at PHI_D's fall is -0.78 mV at 10 nA at tt and ff_hot,
+       -0.22 mV at ss_cold, and the error after calibration 0.14 to 0.31 %. The 1 and 5 nA points: not yet
+       covered (step 2).
    * - 4
      - Six transmission gates in series at 1.08 V put the middle taps in the dead band: 3 to 15 MOhm, plate A left
        short of VTH between dumps.
      - high
      - Two-level 8 x 8 select, single NMOS or PMOS switches outside the dead band, R_out at most 250 kOhm with the
        PHI_P gate pair; t_P,min at least 7 R_out C_A.
-     - dac6 block bench prints R_out at codes 0, 27, 32 and 63 with the gate pair; the row over codes 0, 8, 27, 43,
-       63 at every corner: not yet covered (step 2).
+     - dac6 block bench, all 64 codes with the gate pair, five corners: R_out at most 194.7 kOhm (ss_cold, code 17).
+       The row and the count at code 0 and 5 nA at ss_cold: not yet covered (step 2).
    * - 5
      - With S_R open IN and VINT have no DC path, so .op rails the OTA and .noise reads a railed amplifier.
      - high
      - Noiseless bench-only DC path from VINT to IN with a source setting VINT; guard on VINT's set point and on the
        signal-path devices' saturation.
-     - Noise bench guard (row ``noise_op``) and the planted fault that removes the DC path.
+     - Row ``noise_op``: no fault at tt and ss_cold; 6, 4 and 6 at ss_hot, ff_cold and ff_hot, where the OTA's NMOS
+       cascodes leave saturation (open, listed). The planted fault ``noise_no_dc_path`` is rerun by every sign-off
+       run.
    * - 6
      - A loop broken at the high-impedance output hands the VINT load to the test source and reads another loop.
      - high
      - Tian's two-injection return ratio between VOUT and VINT with the DC paths of DR-5.
-     - Loop bench; the transient step cross-check (step 2 for all corners).
+     - Loop bench at five corners; its 1 fC step check agrees with the .ac margin of the same state within 2.6 deg
+       at every corner.
    * - 7
      - A packet bench with ideal phases and no detector settles faster and reads 2 to 5 % high.
      - medium-high
@@ -73,12 +81,15 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - rhigh's spread and tempco move the bias 0.68x to 1.8x and every timing with it.
      - medium
      - Dump 60 to 170 ns, settling within the shortest PHI_D, highest rate at least 2 MHz, all over the spread.
-     - Oneshot bench at five corners (first figures below); the row: not yet covered (step 2).
+     - Oneshot bench, five corners: dump 62 to 121 ns (106 ns at tt), highest rate 2.54 MHz or more. bias_ref
+       bench: the bias current spreads 0.59x to 2.29x, wider than planned (see the notes). The row: not yet covered
+       (step 2).
    * - 9
      - A 100 us ramp at 1.32 V reaches 1.08 V 18 us before its end; a plain beta multiplier moves 10 to 20 % per volt.
      - medium
      - Cascoded beta multiplier, current within 1 % from 1.08 to 1.32 V.
-     - bias_ref bench prints the change over the supply range; startup bench at both ramps, five corners.
+     - bias_ref bench, five corners: the current moves 0.62 to 0.72 % from 1.08 to 1.32 V. Startup row: at most
+       8.9 us (ss_cold, 1 us ramp) over both ramps at five corners.
    * - 10
      - The first area budget summed to more than the pitch.
      - medium
@@ -90,13 +101,14 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - high
      - INIT blocks only new triggers, a running dump completes; readout sequence with PULSE gated in shift; RST_N
        clears all flops.
-     - INIT part: oneshot bench, INIT 0, 50, 100 and 149 ns into a dump; counter part: not yet covered (step 3).
+     - INIT part: oneshot bench, INIT 2, 52, 102 and 151 ns into a dump at five corners: no overlap of PHI_P with
+       PHI_A or PHI_D, every dump completes. Counter part: not yet covered (step 3).
    * - 12
      - The 500 um2 given to bias_ref, dac6 and oneshot was a guess that the DAC alone exceeds.
      - critical
      - Every block counted device by device from its netlist; DAC switches single-device outside the dead band.
-     - ``make area`` counts each netlist; it cannot close until the core's box and the counter's area exist
-       (steps 2 and 3).
+     - ``make area`` counts each netlist: dac6 alone counts 844 um2 against the 525 um2 left to three blocks, so the
+       select returns to review (open, listed); the core's box and the counter's area come in steps 2 and 3.
    * - 13
      - Chopper and Creset switches passing 0.70 V at 1.08 V sit in the dead band: a 160 kOhm switch costs 24 deg of
        margin and raises the noise.
@@ -109,21 +121,24 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - medium-high
      - Rates over an even number of periods from a known chopper state; pair means; frame start judged on two
        periods.
-     - Count bench counts four periods from chopper state 1 and prints that state; the frame-start criterion:
-       not yet covered (step 2).
+     - Count bench counts two periods, a chopper pair, and prints the state it starts from (state 1 at every
+       current and corner). The frame-start criterion: not yet covered (step 2).
    * - 15
      - The chopper switches run in triode, so a blanket saturation guard fails a sound circuit; benches saw one
        chopper state.
      - medium
      - Guard names the signal-path devices and holds the chopper switches to |Vds| below 5 mV; noise and loop run
        both chopper states and report the worse.
-     - Noise bench guard in both states (row ``noise_op``); loop bench in both states.
+     - Noise bench guard names the signal-path devices; the input-chopper switches' |Vds| is 0.20 to 0.63 mV (row
+       ``chopper_vds``, five corners). Noise and loop run both chopper states; on the schematic, without mismatch,
+       the two give the same figures.
    * - 16
      - Benches that instantiate ``ctia`` would never see the drawn core, and the loop probe had no place outside it.
      - high
      - Separate VOUT and VINT pins on ctia and core, joined in the pixel; noise, loop and packet instantiate core;
        the packet found at the pins.
-     - Noise, loop and packet instantiate ``core``; the pin-level packet against the switch-path charge at tt; the
+     - Noise, loop and packet instantiate ``core``. ``make packet-path`` at tt: the pin-level packet (12.294 fC)
+       is 0.26 % above the channel charge through the B-to-IN switch and the IN-side chopper switches. The
        extracted runs: not yet covered (step 2).
    * - 17
      - The counter was missing from the whole-pixel runs and from power.
@@ -134,7 +149,8 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - With S_R closed the loop is faster (about 1.8 times the crossover), and the loop bench left INIT out.
      - high
      - INIT with S_R closed and the detector connected is one of the loop bench's states.
-     - Loop bench's INIT state at five corners.
+     - Loop bench: INIT is the worst state at every corner, 62.2 deg (ff_hot) to 70.2 deg. The transient check in
+       INIT (a step on IN with INIT high): not yet run.
    * - 19
      - The kit's standard-cell CDL uses M-lines that ngspice cannot load.
      - high
@@ -144,7 +160,8 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - A latch inside the core left .op benches without a chopper state on the extracted netlist.
      - high
      - The toggle and the INIT release moved into the one-shot; core takes CHP and CHN as inputs.
-     - ``ctia`` and ``core`` hold no state; noise and loop set and print the chopper state with DC sources.
+     - ``ctia`` and ``core`` hold no state; noise and loop set the chopper state with DC sources and print it with
+       the guard's node voltages. On the extracted core: step 2.
    * - 21
      - A committed counter netlist goes stale against its RTL.
      - medium
