@@ -12,6 +12,8 @@ loop: CTIA phase margin by Tian's two-injection return ratio between the core's 
 * 0.73 V; then INIT with S_R closed (DR-18), set point source at 0, both chopper states. pm_deg is the worst.
 * Cross-check (DR-6): a 1 fC step into IN through 1 fF in the worst integration state, Creset off IN; the
 * overshoot of VINT gives the margin of a second-order loop, printed beside the .ac margin of that state.
+* Cross-check (DR-18): the same 1 fC step in the worst INIT state, detector and pad on IN; there the loop is a
+* follower and IN returns to VREF, so the overshoot is read on the charge the OTA takes back through the probe.
 .include cells/ctia.spice
 .include cells/core.spice
 
@@ -78,6 +80,8 @@ set pmmin = 999
 set pmint = 999
 set worst_ch = 0
 set worst_vs = -0.40
+set pminit = 999
+set worst_ich = 0
 set failures = 0
 
 * ------------------------------------------------------------------------------
@@ -199,6 +203,11 @@ foreach k 0 1 2 3 4 5 6 7 8 9
         set worst_vs = $vs
       end
     end
+  else
+    if pm < $pminit
+      set pminit = $&pm
+      set worst_ich = $ch
+    end
   end
 end
 alter vz acmag=0
@@ -236,6 +245,81 @@ print step_mv
 print overshoot_pct
 print pm_step_deg
 print pm_ac_same
+
+* ------------------------------------------------------------------------------
+* Cross-check (DR-18): 1 fC into IN through 1 fF in the worst INIT state
+* ------------------------------------------------------------------------------
+* S_R closed makes the CTIA a follower of VREF: V(IN) and VINT return to where
+* they started, so their own overshoot is not defined. The charge the OTA takes
+* back through VOUT, the integral of the probe's current, is the loop's step
+* response T/(1 + T) to the charge step; its overshoot gives the margin. VINT's
+* undershoot over its peak is the same ratio for a step with no edge.
+alter vinis dc=$vddv
+if $worst_ich = 1
+  alter vchps dc=$vddv
+  alter vchns dc=0
+else
+  alter vchps dc=0
+  alter vchns dc=$vddv
+end
+alter vset dc=0
+tran 0.1n 600n 0 0.1n
+* a meas that cannot run keeps the value set here
+let ipre = 1e99
+let vinpre = 1e99
+let vinpk = 1e99
+let vipre = 1e99
+let vipk = 1e99
+let vimin = 1e99
+let qpre = 1e99
+let qfin = 1e99
+let qpk = 1e99
+* the probe's standing current (leakage into IN and VINT, about 20 pA at tt) taken off first
+meas tran ipre   avg i(vz)   from=80n  to=99n
+let qota = integ(i(vz) - ipre)*1e15
+meas tran vinpre avg v(in)   from=80n  to=99n
+meas tran vinpk  max v(in)   from=100n to=500n
+meas tran vipre  avg v(vint) from=80n  to=99n
+meas tran vipk   max v(vint) from=100n to=500n
+meas tran vimin  min v(vint) from=101n to=500n
+meas tran qpre   avg qota    from=80n  to=99n
+meas tran qfin   avg qota    from=500n to=600n
+meas tran qpk    max qota    from=101n to=500n
+let mfail = 0
+foreach mv ipre vinpre vinpk vipre vipk vimin qpre qfin qpk
+  if $mv > 1e90
+    let mfail = 1
+  end
+end
+let step_init_mv = (vinpk - vinpre)*1e3
+let q_init_fc = qfin - qpre
+* a meas outside its window reads 0: the charge and its peak must be near 1 fC
+if q_init_fc < 0.9 or q_init_fc > 1.1 or qpk - qpre < 0.9
+  let mfail = 1
+end
+let osi = (qpk - qfin)/(qfin - qpre)
+let undershoot_vint_pct = 100*(vipre - vimin)/(vipk - vipre)
+let overshoot_init_pct = 100*osi
+if osi <= 0
+  * at or past critical damping: the formula's floor, about 76 deg, is a lower bound
+  let overshoot_init_pct = 0
+  echo "INIT step: no overshoot, the loop is overdamped and not second-order-like"
+end
+let loi = ln(max(osi, 1e-6))
+let zetai = -loi/sqrt(pi^2 + loi^2)
+let pm_step_init_deg = 180/pi*atan(2*zetai/sqrt(sqrt(1 + 4*zetai^4) - 2*zetai^2))
+if mfail > 0
+  let pm_step_init_deg = 0
+  echo "INIT step: a measurement failed"
+end
+let pm_ac_init_deg = $pminit
+echo "INIT step state: chopper $worst_ich, set point source at 0"
+print step_init_mv
+print q_init_fc
+print undershoot_vint_pct
+print overshoot_init_pct
+print pm_step_init_deg
+print pm_ac_init_deg
 
 let pm_deg = $pmmin
 if $failures > 0
