@@ -37,7 +37,7 @@ Vin2   in2    0      0.70
 * The operating point can land on the dump latch's metastable point (D = DB = VDD/2,
 * one seed of 30 at tt), where PHI_P, PHI_A and PHI_D all sit low through INIT. A
 * powered-up latch resolves at once, so the bench starts it resolved, with no dump.
-.nodeset v(xpix.xos.d)=0
+.ic v(xpix.xos.d)=0
 
 .save v(pulse) v(in) v(vref) v(vdd) v(xpix.vth) v(xpix.phi_p) v(xpix.phi_d) v(xpix.chp) i(vin2)
 

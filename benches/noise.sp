@@ -10,8 +10,9 @@ noise: ENC estimate of the CTIA in integration from .noise of the core
 * noiseless too, so only the IP makes noise. Output V(VINT), 1 MHz to 1 GHz; ENC = Cint x v_rms / q with
 * sqrt(kT Creset)/q in quadrature, Creset = Cint (matched units). Cint is the capacitance between a second core's
 * VINT and IN pins (.ac at 1 MHz, VINT driven, IN held). States: chopper 0 and 1, VINT near 0.30 V and 0.73 V;
-* enc_e is the worst. op_faults counts, over the states: VINT more than 5 mV off its set point, and a signal-path
-* device (pair, tail, folding sources, cascodes, mirror) whose Vds, read from node voltages, is below its vdsat.
+* enc_e is the worst. vint_err_mv: the largest |VINT - set point| over the states (DR-5). sat_faults counts, over
+* the states, the signal-path devices (pair, tail, folding sources, cascodes, mirror) whose Vds, read from node
+* voltages, is below their vdsat (DR-15).
 * chop_vds_mv: the largest |Vds| of the four input-chopper switches. chop_share_pct: the chopper switches' share
 * of the output noise power (their channel and flicker sources, input and output choppers).
 .include cells/ctia.spice
@@ -101,6 +102,7 @@ end
 * ------------------------------------------------------------------------------
 set encmax = 0
 set faults = 0
+set dvmax = 0
 set vdsmax = 0
 set sharemax = 0
 foreach k 0 1 2 3
@@ -136,8 +138,10 @@ foreach k 0 1 2 3
   let vin_mv = (v(in) - v(vref))*1e3
   let dvint = abs(v(vint) - v(vref) - $vs)
   if dvint > 5e-3
-    let nf = nf + 1
     echo "  state $st: VINT off its set point"
+  end
+  if dvint > $dvmax
+    set dvmax = $&dvint
   end
 
   * signal path: Vds from node voltages against the device's vdsat
@@ -209,8 +213,10 @@ let chop_share_pct = $sharemax
 print chop_share_pct
 let chop_vds_mv = $vdsmax*1e3
 print chop_vds_mv
-let op_faults = $faults
-print op_faults
+let vint_err_mv = $dvmax*1e3
+print vint_err_mv
+let sat_faults = $faults
+print sat_faults
 let enc_e = $encmax
 if $cint = 0
   let enc_e = 1e6

@@ -56,7 +56,7 @@ Xos    trig init pulse php pha phd chp chn vbn vbp vdd 0 oneshot
 * The operating point can land on the dump latch's metastable point (D = DB = VDD/2,
 * one seed of 30 at tt), where PHI_P, PHI_A and PHI_D all sit low through INIT. A
 * powered-up latch resolves at once, so the bench starts it resolved, with no dump.
-.nodeset v(xos.d)=0
+.ic v(xos.d)=0
 * VOUT joined to VINT, as in the pixel
 Vj     vout   vint   0
 

@@ -19,7 +19,7 @@ Cpulse pulse  0      5f
 * The operating point can land on the dump latch's metastable point (D = DB = VDD/2,
 * one seed of 30 at tt), where PHI_P, PHI_A and PHI_D all sit low through INIT. A
 * powered-up latch resolves at once, so the bench starts it resolved, with no dump.
-.nodeset v(xpix.xos.d)=0
+.ic v(xpix.xos.d)=0
 
 .save v(pulse) v(vdd) v(vrefs) v(vspans) i(vdd) i(vrefs) i(vspans)
 

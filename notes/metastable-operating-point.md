@@ -9,7 +9,7 @@ Cause: the DC operating point of a bistable with both inputs inactive is free to
 the transient stays there until an edge disturbs it. A latch in silicon resolves within nanoseconds of power-up;
 either state is then harmless, since a dump running in INIT completes and PHI_P rises after it.
 
-Fix: the benches that hold the one-shot (count, power, packet) start its latch resolved, with `.nodeset` on D = 0.
+Fix: the benches that hold the one-shot (count, power, packet) start its latch resolved, with `.ic` on D = 0 (a `.nodeset` alone left the operating point on the metastable point).
 A change to the cell was tried first: INIT clearing the latch until PHI_A rises. It gave seed 7 a normal packet
 (12.34 fC), but it withdraws a dump that INIT catches in its first 12 ns, and a late INIT racing PHI_A's rise could
 raise PHI_P over a rising PHI_A, the overlap DR-11 forbids. It was not kept.
