@@ -63,9 +63,9 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - high
      - Noiseless bench-only DC path from VINT to IN with a source setting VINT; guard on VINT's set point and on the
        signal-path devices' saturation.
-     - Row ``noise_op``: no fault at tt and ss_cold; 6, 4 and 6 at ss_hot, ff_cold and ff_hot, where the OTA's NMOS
-       cascodes leave saturation (open, listed). The planted fault ``noise_no_dc_path`` is rerun by every sign-off
-       run.
+     - Row ``noise_setpoint``: VINT within 0.50 mV of its set point at five corners. The planted fault
+       ``noise_no_dc_path`` (the DC path removed) runs and reads 749 mV at tt, so the row fails; every sign-off run
+       repeats it. Row ``noise_saturation``: see DR-15.
    * - 6
      - A loop broken at the high-impedance output hands the VINT load to the test source and reads another loop.
      - high
@@ -129,8 +129,9 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - medium
      - Guard names the signal-path devices and holds the chopper switches to |Vds| below 5 mV; noise and loop run
        both chopper states and report the worse.
-     - Noise bench guard names the signal-path devices; the input-chopper switches' |Vds| is 0.20 to 0.63 mV (row
-       ``chopper_vds``, five corners). Noise and loop run both chopper states; on the schematic, without mismatch,
+     - Row ``noise_saturation`` names the signal-path devices: none out of saturation at tt and ss_cold; 6, 4 and 6
+       at ss_hot, ff_cold and ff_hot, where the OTA's NMOS cascodes leave saturation over the wide bias spread (open,
+       listed). The input-chopper switches' |Vds| is 0.20 to 0.63 mV (row ``chopper_vds``, five corners). Noise and loop run both chopper states; on the schematic, without mismatch,
        the two give the same figures.
    * - 16
      - Benches that instantiate ``ctia`` would never see the drawn core, and the loop probe had no place outside it.
