@@ -40,7 +40,7 @@ BENCH --corner ...` at the corners named, the same decks that `signoff run` judg
 | CTIA phase margin with the detector load | >= 55 deg | 62.2 deg at ff_hot (INIT state) | `loop`, five corners | met on the schematic |
 | reference start-up, 1 us and 100 us ramps | <= 20 us | 8.9 us at ss_cold (1 us ramp) | `startup`, five corners | met on the schematic |
 | pixel power at 1 nA, DAC string included | <= 12 uW | 8.09 uW at tt, counter not included | `power`, tt | met on the schematic, counter open |
-| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 1.35 % at tt (29 of 30 seeds, first run) | `packet`, 30 seeds a corner | see the sign-off run |
+| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 1.85 % at ss_cold (27 of 30 seeds), 1.33 % at tt | `packet`, 30 seeds a corner, in `signoff run` | open: 3 seeds at ss_cold fail the bench's operating point |
 | model against transistors, counts per pC | <= 3 % | not built | `model` | open |
 | counter function, flow slack and DRC | 0 failures, >= 0 ns, 0 | not built | `counter`, `flow` | open |
 
