@@ -39,12 +39,14 @@ XSbr  PB   PHI_PB VREF VREF sg13_lv_pmos w=1.5u l=0.13u
 XSar  PA   PHI_AB VREF VREF sg13_lv_pmos w=1.5u l=0.13u
 * B to IN on PHI_D; junction areas given, its leakage lands on IN
 XSbi  PB   PHI_DB IN   VREF sg13_lv_pmos w=1.5u l=0.13u as=0.45p ps=3.6u ad=0.45p pd=3.6u
-* S_R: Cint shorted while INIT is high
+* S_R: Cint shorted while INIT is high; same size as the packet switches, its lag in INIT
+* is part of the loop bench's INIT state (62.2 deg worst, loop bench)
 XSr   VINT INITB  IN   VREF sg13_lv_pmos w=1.5u l=0.13u as=0.45p ps=3.6u ad=0.45p pd=3.6u
 
 * ==============================================================================
 * Local phase complements
 * ==============================================================================
+* minimum inverters, PMOS twice the NMOS: each drives one or two 1.5 um switch gates (a few fF)
 XIpn  PHI_PB PHI_P VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XIpp  PHI_PB PHI_P VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XIan  PHI_AB PHI_A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
