@@ -1,36 +1,62 @@
 # ------------------------------------------------------------------------------
-# Makefile : Algip pixel simulation, tests and sign-off
+# Makefile : Algip pixel simulation, layout, tests and sign-off
 # ------------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/pixel.toml
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
+CONFIG     := signoff/pixel.toml
 PITCH_UM2   := 3025
 RESERVE_UM2 := 300
 
-.PHONY: sim test pytest signoff area packet-path clean
+.PHONY: sim test pytest build layout signoff area crossings packet-path packet-still \
+        noise-share frame-dark frame-code63 clean
 
 # pixel at typical from INIT, current sweep at code 27
-sim:
+sim: build
 	$(SIGNOFF) sim $(CONFIG) count --corner tt
 
-test: pytest signoff
+test: pytest build signoff
 
 pytest:
 	$(PYTHON) -m pytest -q measure/tests
 
+# what the benches read from build/: the drawn core's GDS
+build: layout
+
+# the core (ctia and comparator) drawn by its klayout.db script, and its plot
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/core.py build/layout/core.gds > build/layout.log
+	cat build/layout.log
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds build/layout/core_layout.png
+
 signoff:
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo "== signoff/pending (open rows)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
+
+# counted footprints and the drawn core's box against the pitch less the reserve (DR-10, DR-12)
+area: layout
+	$(PYTHON) measure/area.py --cells cells --budget $$(( $(PITCH_UM2) - $(RESERVE_UM2) )) \
+	  --core-log build/layout.log --counter build/flow/counter_area_um2 bias_ref dac6 oneshot
+
+# the blocks' shortest benches at the crossings of the specification's ranges, outside CI
+crossings:
+	$(SIGNOFF) run signoff/crossings.toml
 
 # the pin-level packet against the charge through its switches, once at tt (DR-16)
 packet-path:
 	$(SIGNOFF) sim $(CONFIG) packet_path --corner tt --schematic
 
-# counted footprints against the pitch less the reserve (DR-10, DR-12)
-area:
-	$(PYTHON) measure/area.py --cells cells --budget $$(( $(PITCH_UM2) - $(RESERVE_UM2) )) \
-	  --counter build/flow/counter_area_um2 bias_ref dac6 oneshot ctia comparator
+# the packet's cycle mean against the chopper held still, five seeds at tt (DR-2)
+packet-still: build
+	$(SIGNOFF) sim $(CONFIG) packet --corner tt --samples 5 --out build/packet-still/chopped
+	$(SIGNOFF) sim $(CONFIG) packet --corner tt --samples 5 --at chop_hold=1 --out build/packet-still/held
+
+# the chopper switches' share of the output noise, by device name on the schematic (DR-13)
+noise-share:
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --schematic --at chop_share=1
 
 clean:
 	rm -rf build

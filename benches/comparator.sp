@@ -8,6 +8,8 @@
 * 150 mV below INM; i_init_ua: with INIT high and INP on the trip point (DR-1).
 * Biased from bias_ref; i_bias_ua and i_init_ua are the comparator's own supply current (bias_ref's taken off).
 
+.include cells/comparator.spice
+
 * ==============================================================================
 * Supply and bias
 * ==============================================================================

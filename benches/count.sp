@@ -2,7 +2,8 @@ count: count-rate error at 10 nA, code 27, after two-point calibration at 0.5 an
 * ------------------------------------------------------------------------------
 * count.sp : count rate of the pixel against (I + Idark) / (Cint Vth)
 * ------------------------------------------------------------------------------
-* The pixel runs from INIT at 0.5, 2 and 10 nA, code 27. Each rate is two periods,
+* The pixel runs from INIT at 0.5, 2 and 10 nA, code 27 (itop and code are parameters, so a row can run code 0
+* with 5 nA on top, DR-4 and DR-14; the figures keep their 10n names). Each rate is two periods,
 * counted pulses 3 to 5, a chopper pair that starts in the state printed. Cint is the
 * capacitance between a second core's VINT and IN pins (.ac at 1 MHz, VINT driven, IN
 * held). Vth = V(VREF) - V(VTH) on the pixel 20 ns before PHI_P falls, so that the
@@ -14,6 +15,7 @@ count: count-rate error at 10 nA, code 27, after two-point calibration at 0.5 an
 
 .param code = 27
 .param idet = 10n
+.param itop = 10n
 .param tinit = 2u
 .include benches/pixel_bench.inc
 
@@ -36,9 +38,13 @@ Vin2   in2    0      0.70
 
 * The operating point can land on the dump latch's metastable point (D = DB = VDD/2,
 * one seed of 30 at tt), where PHI_P, PHI_A and PHI_D all sit low through INIT. A
-* powered-up latch resolves at once, so the bench starts it resolved, with no dump.
+* powered-up latch resolves at once, so the bench starts it resolved, with no dump:
+* .ic for the transient, .nodeset for the operating point of the Cint .ac, which .ic
+* does not reach (seeds 10, 12 and 17 of the packet bench at ss_cold failed there).
 .ic v(xpix.xos.d)=0
+.nodeset v(xpix.xos.d)=0
 
+.csparam itop_p = {itop}
 .save v(pulse) v(in) v(vref) v(vdd) v(xpix.vth) v(xpix.phi_p) v(xpix.phi_d) v(xpix.chp) i(vin2)
 
 .control
@@ -53,8 +59,10 @@ set cint_v = "$&cint_ff"
 destroy
 
 * ----- one transient per current -----------------------------------------------
+let itop_v = itop_p
+set itop_s = "$&itop_v"
 set k = 0
-foreach ival 5e-10 2e-9 1e-8
+foreach ival 5e-10 2e-9 $itop_s
   alterparam idet = $ival
   reset
   * a period of 60 fF x 0.21 V, longer than any corner's, so pulse 5 always comes
@@ -103,7 +111,7 @@ let cint_ff = $cint_v
 let cint = cint_ff*1e-15
 let i_0 = 5e-10 + 50e-12
 let i_1 = 2e-9 + 50e-12
-let i_2 = 1e-8 + 50e-12
+let i_2 = $itop_s + 50e-12
 let ideal_0 = i_0/(cint*$vth_0)
 let ideal_1 = i_1/(cint*$vth_1)
 let ideal_2 = i_2/(cint*$vth_2)

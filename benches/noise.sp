@@ -11,10 +11,14 @@ noise: ENC estimate of the CTIA in integration from .noise of the core
 * sqrt(kT Creset)/q in quadrature, Creset = Cint (matched units). Cint is the capacitance between a second core's
 * VINT and IN pins (.ac at 1 MHz, VINT driven, IN held). States: chopper 0 and 1, VINT near 0.30 V and 0.73 V;
 * enc_e is the worst. vint_err_mv: the largest |VINT - set point| over the states (DR-5). sat_faults counts, over
-* the states, the signal-path devices (pair, tail, folding sources, cascodes, mirror) whose Vds, read from node
-* voltages, is below their vdsat (DR-15).
-* chop_vds_mv: the largest |Vds| of the four input-chopper switches. chop_share_pct: the chopper switches' share
-* of the output noise power (their channel and flicker sources, input and output choppers).
+* the states, the signal-path devices (pair, tail, folding sources, cascodes, mirror) whose Vds is below an estimate
+* of their vdsat, both from node voltages only, so that the guard reads the extracted core as it reads the schematic
+* (DR-16, DR-20): vdsat = max(4 kT/q, |Vgs| - |VT|), VT of each type by the constant-current rule (|Vgs| at
+* 100 nA x W/L) on a bench replica of W/L = 1 um / 1 um with its source on its bulk. A cascode's body effect is left
+* out, so its VT is read low and its vdsat high: the guard errs towards a fault.
+* chop_vds_mv: the largest |Vds| of the four input-chopper switches. With chop_share = 1 (make noise-share, on the
+* schematic only, since it reads noise sources by device name) the bench also prints chop_share_pct, the chopper
+* switches' share of the output noise power (their channel and flicker sources, input and output choppers).
 .include cells/ctia.spice
 .include cells/core.spice
 
@@ -35,6 +39,16 @@ Cw_cn  vcn    0      5f
 Cw_cp  vcp    vdd    5f
 * absolute temperature for kT
 Btk    tk     0      v=temper+273.15
+.param chop_share = 0
+Bshr   shr    0      v={chop_share}
+
+* ==============================================================================
+* VT replicas for the saturation guard: 100 nA x W/L, W/L = 1
+* ==============================================================================
+Xrn    rn     rn     0      0      sg13_lv_nmos w=1u l=1u
+Irn    0      rn     100n
+Xrp    rp     rp     vdd    vdd    sg13_lv_pmos w=1u l=1u
+Irp    rp     0      100n
 
 * ==============================================================================
 * Integration levels and chopper state, through 1 kOhm
@@ -80,6 +94,17 @@ let vddv = v(vdd)
 set vddv = $&vddv
 let tkv = v(tk)
 set tkv = $&tkv
+let shr = v(shr)
+set shr = $&shr
+let vtn = v(rn)
+let vtp = v(vdd) - v(rp)
+let ut4 = 4*1.380649e-23*v(tk)/1.602177e-19
+let vtn_mv = vtn*1e3
+let vtp_mv = vtp*1e3
+print vtn_mv vtp_mv
+set vtn = $&vtn
+set vtp = $&vtp
+set ut4 = $&ut4
 
 * ------------------------------------------------------------------------------
 * Cint between the second core's VINT and IN pins
@@ -144,32 +169,43 @@ foreach k 0 1 2 3
     set dvmax = $&dvint
   end
 
-  * signal path: Vds from node voltages against the device's vdsat
+  * signal path: Vds and Vgs from node voltages, vdsat estimated from them
   let vds_m1   = v(xcore.xctia.xota.x1) - v(xcore.xctia.xota.t)
+  let vgs_m1   = v(xcore.xctia.xota.g1) - v(xcore.xctia.xota.t)
   let vds_m2   = v(xcore.xctia.xota.x2) - v(xcore.xctia.xota.t)
+  let vgs_m2   = v(xcore.xctia.xota.g2) - v(xcore.xctia.xota.t)
   let vds_mt   = v(xcore.xctia.xota.t)
+  let vgs_mt   = v(vbn)
   let vds_mnc1 = v(xcore.xctia.xota.d1) - v(xcore.xctia.xota.n1)
+  let vgs_mnc1 = v(xcore.xctia.xota.gn) - v(xcore.xctia.xota.n1)
   let vds_mnc2 = v(vint) - v(xcore.xctia.xota.n2)
+  let vgs_mnc2 = v(xcore.xctia.xota.gn) - v(xcore.xctia.xota.n2)
   let vds_mn1  = v(xcore.xctia.xota.n1)
+  let vgs_mn1  = v(xcore.xctia.xota.d1)
   let vds_mn2  = v(xcore.xctia.xota.n2)
+  let vgs_mn2  = v(xcore.xctia.xota.d1)
   let vds_mp1  = v(vdd) - v(xcore.xctia.xota.x1)
+  let vgs_mp1  = v(vdd) - v(vbp)
   let vds_mp2  = v(vdd) - v(xcore.xctia.xota.x2)
+  let vgs_mp2  = v(vdd) - v(vbp)
   let vds_mc1  = v(xcore.xctia.xota.f1) - v(xcore.xctia.xota.d1)
+  let vgs_mc1  = v(xcore.xctia.xota.f1) - v(xcore.xctia.xota.gp)
   let vds_mc2  = v(xcore.xctia.xota.f2) - v(vint)
+  let vgs_mc2  = v(xcore.xctia.xota.f2) - v(xcore.xctia.xota.gp)
   foreach dev m1 m2 mt mnc1 mnc2 mn1 mn2
     let vds = vds_{$dev}
-    let vdsat = abs(@n.xcore.xctia.xota.x{$dev}.nsg13_lv_nmos[vdss])
+    let vdsat = max($ut4, vgs_{$dev} - $vtn)
     if vds < vdsat
       let nf = nf + 1
-      echo "  state $st: x$dev out of saturation, Vds $&vds V, vdsat $&vdsat V"
+      echo "  state $st: x$dev out of saturation, Vds $&vds V, vdsat estimate $&vdsat V"
     end
   end
   foreach dev mp1 mp2 mc1 mc2
     let vds = vds_{$dev}
-    let vdsat = abs(@n.xcore.xctia.xota.x{$dev}.nsg13_lv_pmos[vdss])
+    let vdsat = max($ut4, vgs_{$dev} - $vtp)
     if vds < vdsat
       let nf = nf + 1
-      echo "  state $st: x$dev out of saturation, Vds $&vds V, vdsat $&vdsat V"
+      echo "  state $st: x$dev out of saturation, Vds $&vds V, vdsat estimate $&vdsat V"
     end
   end
 
@@ -188,12 +224,15 @@ foreach k 0 1 2 3
   * output noise, with the per-device summary
   noise v(vint) idet dec 20 1meg 1g 1
   let vn2 = onoise_total^2
-  let chop2 = 0
-  foreach dev si1 si2 si3 si4 so1 so2 so3 so4
-    let chop2 = chop2 + onoise_total_n.xcore.xctia.xota.x{$dev}.nsg13_lv_pmos_idid^2
-    let chop2 = chop2 + onoise_total_n.xcore.xctia.xota.x{$dev}.nsg13_lv_pmos_flicker^2
+  let share = 0
+  if $shr > 0.5
+    let chop2 = 0
+    foreach dev si1 si2 si3 si4 so1 so2 so3 so4
+      let chop2 = chop2 + onoise_total_n.xcore.xctia.xota.x{$dev}.nsg13_lv_pmos_idid^2
+      let chop2 = chop2 + onoise_total_n.xcore.xctia.xota.x{$dev}.nsg13_lv_pmos_flicker^2
+    end
+    let share = 100*chop2/vn2
   end
-  let share = 100*chop2/vn2
   let enc = sqrt(vn2*$cint^2 + 1.380649e-23*$tkv*$cint)/1.602177e-19
   let enc_ota = sqrt(vn2)*$cint/1.602177e-19
   let vn_uv = sqrt(vn2)*1e6
@@ -209,8 +248,10 @@ end
 
 let enc_ktc = sqrt(1.380649e-23*$tkv*$cint)/1.602177e-19
 print enc_ktc
-let chop_share_pct = $sharemax
-print chop_share_pct
+if $shr > 0.5
+  let chop_share_pct = $sharemax
+  print chop_share_pct
+end
 let chop_vds_mv = $vdsmax*1e3
 print chop_vds_mv
 let vint_err_mv = $dvmax*1e3

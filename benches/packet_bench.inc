@@ -52,11 +52,25 @@ Rtrig  trigs  trig   1k
 Xbias  vdd 0 vbn vbp vcn vcp bias_ref
 Xdac   vref vspan c0 c1 c2 c3 c4 c5 vth vdd 0 dac6
 Xcore  in vout vint vref vth init php pha phd chp chn comp vbn vbp vcn vcp vdd 0 core
-Xos    trig init pulse php pha phd chp chn vbn vbp vdd 0 oneshot
+Xos    trig init pulse php pha phd chpo chno vbn vbp vdd 0 oneshot
+* The chopper's state reaches the core from the one-shot, or with chop_hold = 1
+* (make packet-still, DR-2) from fixed levels in state 0, the one-shot's lines
+* left on their load: the comparison of the cycle's mean with a chopper held still.
+.param chop_hold = 0
+Rchpo  chpo   chp    {chop_hold > 0.5 ? 1e12 : 1e-3}
+Rchno  chno   chn    {chop_hold > 0.5 ? 1e12 : 1e-3}
+Vchph  chph   0      0
+Vchnh  chnh   0      {vdd}
+Rchph  chph   chp    {chop_hold > 0.5 ? 1e3 : 1e12}
+Rchnh  chnh   chn    {chop_hold > 0.5 ? 1e3 : 1e12}
+Bhold  hold_f 0      v={chop_hold}
 * The operating point can land on the dump latch's metastable point (D = DB = VDD/2,
 * one seed of 30 at tt), where PHI_P, PHI_A and PHI_D all sit low through INIT. A
-* powered-up latch resolves at once, so the bench starts it resolved, with no dump.
+* powered-up latch resolves at once, so the bench starts it resolved, with no dump:
+* .ic for the transient, .nodeset for the operating point of the Cint .ac, which .ic
+* does not reach (seeds 10, 12 and 17 of the packet bench at ss_cold failed there).
 .ic v(xos.d)=0
+.nodeset v(xos.d)=0
 * VOUT joined to VINT, as in the pixel
 Vj     vout   vint   0
 
@@ -97,7 +111,7 @@ Rhold  hold   in     1e12
 
 * trtol=1: at the default, PSP runs stopped near VBN with 'timestep too small'
 .option trtol=1
-.save v(vint) v(in) v(vref) v(vth) v(php) v(pha) v(phd) v(chp) v(vdd) i(vhold)
+.save v(vint) v(in) v(vref) v(vth) v(php) v(pha) v(phd) v(chp) v(vdd) i(vhold) v(hold_f)
 
 .control
 let vdd_v = @vdd[dc]
@@ -254,8 +268,13 @@ let ein_phd_mv_first = 1e3*e1
 let ein_phd_mv_second = 1e3*e2
 let settle_mv_first = 1e3*(e1 - ea)
 let settle_mv_second = 1e3*(e2 - em)
-if chopper_state_a <> chopper_state_b or chopper_state_dump1 = chopper_state_dump2
+let held = v(hold_f)[0] > 0.5
+if held = 0 and (chopper_state_a <> chopper_state_b or chopper_state_dump1 = chopper_state_dump2)
   echo "packet: the interval is not one chopper cycle"
+  set packet_ok = 0
+end
+if held = 1 and (chopper_state_a + chopper_state_b + chopper_state_dump1 + chopper_state_dump2 > 0)
+  echo "packet: the chopper was not held in state 0"
   set packet_ok = 0
 end
 .endc

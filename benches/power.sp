@@ -18,8 +18,11 @@ Cpulse pulse  0      5f
 
 * The operating point can land on the dump latch's metastable point (D = DB = VDD/2,
 * one seed of 30 at tt), where PHI_P, PHI_A and PHI_D all sit low through INIT. A
-* powered-up latch resolves at once, so the bench starts it resolved, with no dump.
+* powered-up latch resolves at once, so the bench starts it resolved, with no dump:
+* .ic for the transient, .nodeset for the operating point of the Cint .ac, which .ic
+* does not reach (seeds 10, 12 and 17 of the packet bench at ss_cold failed there).
 .ic v(xpix.xos.d)=0
+.nodeset v(xpix.xos.d)=0
 
 .save v(pulse) v(vdd) v(vrefs) v(vspans) i(vdd) i(vrefs) i(vspans)
 

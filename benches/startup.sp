@@ -7,6 +7,11 @@ startup: reference start-up time after the supply reaches 1.08 V
 * 2 % of its final value (DR-9). iref_ua: the final copy. The supply sensitivity is
 * the bias_ref bench's (DR-9). The lines carry the pixel's load (10 unit gates on VBN and VBP,
 * 5 cascode gates on VCN and VCP).
+* t_zero_us: a second bias_ref on the same supply has its lines held at the zero-current state (VBN and VCN at VSS,
+* VBP and VCP at VDD) by bench switches until 1 us after the ramp's end, which stands for a zero state that leakage
+* alone would leave only after milliseconds; t_zero_us runs from the release to its reference copy entering, and
+* staying in, 2 % of the first copy's final current. Without a working start-up leg the ramp's own displacement
+* currents can start the multiplier (7 us at tt in a trial with the leg cut), so the ramp case alone cannot show it.
 
 Vdd   vdd 0 pwl(0 0 {ramp} {vdd})
 Xb    vdd 0 vbn vbp vcn vcp bias_ref
@@ -43,8 +48,23 @@ XLp10 0 vbp vdd vdd sg13_lv_pmos w=2u l=2u
 Ccn   vcn 0 25f
 Ccp   vcp vdd 25f
 
-.save v(vdd) i(vm)
+* ==============================================================================
+* Second bias_ref, released from the zero state
+* ==============================================================================
+.param trel = {ramp + 1u}
+Xz    vdd 0 vbnz vbpz vcnz vcpz bias_ref
+Vmz   dmz 0 0.6
+XMmz  dmz vbnz 0 0 sg13_lv_nmos w=1u l=2u
+Vhz   hz  0 pwl(0 1 {trel} 1 {trel+2n} 0)
+.model swz sw vt=0.5 vh=0.1 ron=10 roff=1e12
+Sbn   vbnz 0   hz 0 swz
+Scn   vcnz 0   hz 0 swz
+Sbp   vbpz vdd hz 0 swz
+Scp   vcpz vdd hz 0 swz
+
+.save v(vdd) i(vm) i(vmz)
 .csparam rampv={ramp}
+.csparam trelv={trel}
 .csparam vsup={vdd}
 .control
 let t108 = rampv*1.08/vsup
@@ -63,5 +83,19 @@ else
   let t_us = (tlast - t108)*1e6
 end
 print t_us
+* ----- the copy released from the zero state ----------------------------------
+let icz = -i(vmz)
+meas tran ifinz avg icz from=$&tfin to=$&tstop
+let ierrz = abs(icz - ifin)/ifin
+let tlastz = -1
+meas tran tlastz when ierrz=0.02 cross=LAST
+let izero_ua = ifinz*1e6
+print izero_ua
+if abs(ifinz/ifin - 1) > 0.02 or tlastz < trelv
+  echo "startup: the copy released from the zero state did not reach the reference current"
+else
+  let t_zero_us = (tlastz - trelv)*1e6
+  print t_zero_us
+end
 .endc
 .end

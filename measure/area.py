@@ -8,7 +8,9 @@ A MOS takes ng * (l + 0.48) + 0.48 um along its channel (contacted source and
 drain per finger) by w / ng + 0.60 um across it; rhigh takes (l + 1.0) by
 (w + 0.8) um for its heads; cap_cmim takes (w + 0.6) by (l + 0.6) um and is
 counted apart, since it is placed over the devices. A block's area is
-ROUTING times the sum of its devices, or its capacitor area if larger.
+ROUTING times the sum of its devices, or its capacitor area if larger. A drawn
+block (the core) counts as its box, read from its layout script's printout
+(`core.box_um2 = N`), in place of its devices.
 """
 import argparse
 import re
@@ -96,11 +98,23 @@ def footprint(name, blocks):
     return max(ROUTING * devices, caps)
 
 
+def core_box(path):
+    """The drawn core's box in um2 from the layout script's log; a missing or garbled line fails."""
+    log = Path(path)
+    if not log.is_file():
+        raise NetlistError(f"no layout log at {path}: run make layout first")
+    found = re.findall(r"^core\.box_um2 = ([0-9.]+)\s*$", log.read_text(), re.M)
+    if len(found) != 1:
+        raise NetlistError(f"{path}: expected one line core.box_um2 = N, found {len(found)}")
+    return float(found[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--budget", type=float, required=True, help="um2")
     parser.add_argument("--counter", required=True, help="file with the flow's counter area in um2")
+    parser.add_argument("--core-log", help="the layout script's log, with its core.box_um2 line")
     parser.add_argument("blocks", nargs="+")
     args = parser.parse_args(argv)
     try:
@@ -110,6 +124,10 @@ def main(argv=None):
             area = footprint(name, blocks)
             total += area
             print(f"{name}_um2 = {area:.1f}")
+        if args.core_log:
+            box = core_box(args.core_log)
+            print(f"core_um2 = {box:.1f}")
+            total += box
         counter_file = Path(args.counter)
         if not counter_file.is_file():
             raise NetlistError(f"no counter area at {args.counter}: run the flow first")

@@ -18,3 +18,6 @@ Attempts, each run by hand on the failing seeds' decks:
 Fix: none kept yet. The row stays on the pending list with the figures above. The next step is a Cint measurement
 that keeps the loop closed (an .ac injection with the OTA driving VINT and a current probe in series with Cint's IN
 side), so that no op with a forced amplifier is needed.
+
+Cause found later: the one-shot's latch in the .ac's operating point, which the `.ic` does not reach; fixed by a
+`.nodeset` beside it (the note on the metastable operating point of the one-shot's latch).
