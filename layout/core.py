@@ -3,16 +3,19 @@
 Draws the cell `core` device for device as its netlists say, each device a PCell of the kit
 (sg13_lv_nmos, sg13_lv_pmos, rhigh, cap_cmim), placed one at a time, and the wiring by hand:
 
-- devices in rows, gates down, sources and drains up; between two rows a wiring channel whose
-  lower Metal2 tracks take the drains and sources of the row below and whose upper tracks take the
-  gates of the row above, each stub a straight Metal1 segment and a via;
+- devices in four rows, gates down, sources and drains up, in the order written below; between two
+  rows a wiring channel whose Metal2 tracks the drains and sources of the row below fill from the
+  bottom and the gates of the row above from the top, one track shared where their stubs allow, each
+  stub a straight Metal1 segment and a via;
 - one Metal3 column a net joins its tracks across the channels; every port is labelled on it;
 - the OTA's input pair as ABBA (each of XM1, XM2 two fingers drawn as two devices in parallel), the
   folding sources, cascodes and mirror side by side and mirrored about the pair's axis;
-- Cint (XCi1..4, A) and Creset/CDS (XCr1..4, B) as eight cap_cmim units in one row over the
-  devices, ABBA BAAB, top plates on two TopMetal1 combs, bottom plates on two Metal4 lines.
+- the two rhigh resistors of the cascode-gate legs in the channels, under the tracks, in horizontal
+  segments linked at their ends;
+- Cint (XCi1..4, A) and Creset/CDS (XCr1..4, B) as eight cap_cmim units in a 2 x 4 common-centroid
+  array over the devices, ABBA over BAAB; top plates on TopMetal1 combs, bottom plates on Metal4 lines.
 
-Run: $PYTHON_EXE layout/core.py [OUT.gds] [--png doc/core_layout.png]   (default build/layout/core.gds)
+Run: $PYTHON_EXE layout/core.py [OUT.gds]   (default build/layout/core.gds); the picture: layout/plot.py
 It prints the core's bounding box as core.box_um2.
 """
 import os
@@ -62,16 +65,28 @@ def net_of(prefix, name):
 
 
 ROWS = [
+    # The order in each row is the one of fewest tracks found for this netlist, within the matching: the
+    # OTA's blocks as drawn, each well's devices together, every device within reach of a tap (LU.a, LU.b)
     # row 0, NMOS: the OTA's tail with its cascode-gate leg, the comparator's current sinks
-    [dev(O, "XMg2", "nmos", 1, 2, 1, "GP", "VBN", "VSS", "VSS"),
+    [dev(K, "XMt", "nmos", 1, 2, 1, "TAIL", "VBN", "VSS", "VSS"),
      dev(O, "XMt", "nmos", 6, 2, 6, "T", "VBN", "VSS", "VSS"),
-     ("tap", "ptap", "VSS"),
-     dev(K, "XMt", "nmos", 1, 2, 1, "TAIL", "VBN", "VSS", "VSS"),
-     dev(K, "XM6", "nmos", 1, 2, 1, "Y", "VBN", "S6a", "VSS"),
      dev(K, "XM6a", "nmos", 1, 2, 1, "S6a", "VBN", "S6", "VSS"),
-     dev(K, "XM9n", "nmos", 1, 2, 1, "O9", "VBN", "VSS", "VSS")],
+     dev(K, "XM6", "nmos", 1, 2, 1, "Y", "VBN", "S6a", "VSS"),
+     ("tap", "ptap", "VSS"),
+     dev(K, "XM9n", "nmos", 1, 2, 1, "O9", "VBN", "VSS", "VSS"),
+     dev(O, "XMg2", "nmos", 1, 2, 1, "GP", "VBN", "VSS", "VSS")],
     # row 1, NMOS: cascodes, mirror and the ABBA input pair mirrored about its axis; switches and inverters
-    [dev(O, "XMga", "nmos", 3.2, 1, 1, "GN", "GN", "GS", "VSS"),
+    [dev(C, "XIan", "nmos", 0.3, 0.13, 1, "PHI_AB", "PHI_A", "VSS", "VSS"),
+     dev(C, "XIpn", "nmos", 0.3, 0.13, 1, "PHI_PB", "PHI_P", "VSS", "VSS"),
+     dev(C, "XSatn", "nmos", 1.5, 0.13, 1, "PA", "PHI_P", "VTH", "VSS"),
+     dev(K, "XIn", "nmos", 0.3, 0.13, 1, "INITB", "INIT", "VSS", "VSS"),
+     dev(C, "XIdn", "nmos", 0.3, 0.13, 1, "PHI_DB", "PHI_D", "VSS", "VSS"),
+     dev(C, "XIin", "nmos", 0.3, 0.13, 1, "INITB", "INIT", "VSS", "VSS"),
+     dev(K, "XM6s", "nmos", 1, 0.13, 1, "S6", "INITB", "VSS", "VSS"),
+     dev(K, "XM1", "nmos", 2, 0.5, 1, "A", "INP", "TAIL", "VSS"),
+     dev(K, "XM2", "nmos", 2, 0.5, 1, "X", "INM", "TAIL", "VSS"),
+     ("tap", "ptap", "VSS"),
+     dev(O, "XMga", "nmos", 3.2, 1, 1, "GN", "GN", "GS", "VSS"),
      dev(O, "XMnc1", "nmos", 4, 1, 1, "D1", "GN", "N1", "VSS"),
      dev(O, "XMn1", "nmos", 0.6, 1, 1, "N1", "D1", "VSS", "VSS"),
      dev(O, "XM1a", "nmos", 3, 0.5, 1, "X1", "G1", "T", "VSS"),
@@ -80,19 +95,13 @@ ROWS = [
      dev(O, "XM1b", "nmos", 3, 0.5, 1, "X1", "G1", "T", "VSS"),
      dev(O, "XMn2", "nmos", 0.6, 1, 1, "N2", "D1", "VSS", "VSS"),
      dev(O, "XMnc2", "nmos", 4, 1, 1, "OUT", "GN", "N2", "VSS"),
-     ("tap", "ptap", "VSS"),
-     dev(C, "XSatn", "nmos", 1.5, 0.13, 1, "PA", "PHI_P", "VTH", "VSS"),
-     dev(C, "XIpn", "nmos", 0.3, 0.13, 1, "PHI_PB", "PHI_P", "VSS", "VSS"),
-     dev(C, "XIan", "nmos", 0.3, 0.13, 1, "PHI_AB", "PHI_A", "VSS", "VSS"),
-     dev(C, "XIdn", "nmos", 0.3, 0.13, 1, "PHI_DB", "PHI_D", "VSS", "VSS"),
-     dev(C, "XIin", "nmos", 0.3, 0.13, 1, "INITB", "INIT", "VSS", "VSS"),
-     dev(K, "XM1", "nmos", 2, 0.5, 1, "A", "INP", "TAIL", "VSS"),
-     dev(K, "XM2", "nmos", 2, 0.5, 1, "X", "INM", "TAIL", "VSS"),
-     dev(K, "XM6s", "nmos", 1, 0.13, 1, "S6", "INITB", "VSS", "VSS"),
-     dev(K, "XM9", "nmos", 0.3, 0.13, 1, "COMP", "Y", "O9", "VSS"),
-     dev(K, "XIn", "nmos", 0.3, 0.13, 1, "INITB", "INIT", "VSS", "VSS")],
+     dev(K, "XM9", "nmos", 0.3, 0.13, 1, "COMP", "Y", "O9", "VSS")],
     # row 2, PMOS on VDD: folding sources side by side and mirrored, output chopper, cascodes, gate legs
-    [dev(O, "XMg1", "pmos", 2, 2, 1, "GN", "VBP", "VDD", "VDD"),
+    [dev(C, "XIpp", "pmos", 0.6, 0.13, 1, "PHI_PB", "PHI_P", "VDD", "VDD"),
+     dev(C, "XIip", "pmos", 0.6, 0.13, 1, "INITB", "INIT", "VDD", "VDD"),
+     dev(C, "XIap", "pmos", 0.6, 0.13, 1, "PHI_AB", "PHI_A", "VDD", "VDD"),
+     dev(C, "XIdp", "pmos", 0.6, 0.13, 1, "PHI_DB", "PHI_D", "VDD", "VDD"),
+     dev(O, "XMg1", "pmos", 2, 2, 1, "GN", "VBP", "VDD", "VDD"),
      dev(O, "XMp1", "pmos", 4.5, 1, 3, "X1", "VBP", "VDD", "VDD"),
      dev(O, "XSo1", "pmos", 0.5, 0.13, 1, "X1", "CHP", "F1", "VDD"),
      dev(O, "XSo3", "pmos", 0.5, 0.13, 1, "X1", "CHN", "F2", "VDD"),
@@ -102,30 +111,26 @@ ROWS = [
      dev(O, "XSo4", "pmos", 0.5, 0.13, 1, "X2", "CHN", "F1", "VDD"),
      dev(O, "XSo2", "pmos", 0.5, 0.13, 1, "X2", "CHP", "F2", "VDD"),
      dev(O, "XMp2", "pmos", 4.5, 1, 3, "X2", "VBP", "VDD", "VDD"),
-     dev(O, "XMgp", "pmos", 1, 1, 1, "GP", "GP", "PS", "VDD"),
-     dev(C, "XIpp", "pmos", 0.6, 0.13, 1, "PHI_PB", "PHI_P", "VDD", "VDD"),
-     dev(C, "XIap", "pmos", 0.6, 0.13, 1, "PHI_AB", "PHI_A", "VDD", "VDD"),
-     dev(C, "XIdp", "pmos", 0.6, 0.13, 1, "PHI_DB", "PHI_D", "VDD", "VDD"),
-     dev(C, "XIip", "pmos", 0.6, 0.13, 1, "INITB", "INIT", "VDD", "VDD")],
-    # row 3, PMOS on VREF: the input chopper and the charge-packet switches
-    [dev(O, "XSi1", "pmos", 3, 0.13, 1, "G1", "CHP", "INP", "INP"),
-     dev(O, "XSi3", "pmos", 3, 0.13, 1, "G1", "CHN", "INM", "INP"),
-     ("tap", "ntap", "VREF"),
-     dev(O, "XSi2", "pmos", 3, 0.13, 1, "G2", "CHP", "INM", "INP"),
-     dev(O, "XSi4", "pmos", 3, 0.13, 1, "G2", "CHN", "INP", "INP"),
+     dev(O, "XMgp", "pmos", 1, 1, 1, "GP", "GP", "PS", "VDD")],
+    # row 3, PMOS on VREF: the input chopper and the charge-packet switches; the comparator's PMOS on VDD
+    [dev(C, "XSr", "pmos", 1.5, 0.13, 1, "VINT", "INITB", "IN", "VREF"),
      dev(C, "XSatp", "pmos", 1.5, 0.13, 1, "PA", "PHI_PB", "VTH", "VREF"),
      dev(C, "XSbr", "pmos", 1.5, 0.13, 1, "PB", "PHI_PB", "VREF", "VREF"),
      dev(C, "XSar", "pmos", 1.5, 0.13, 1, "PA", "PHI_AB", "VREF", "VREF"),
      dev(C, "XSbi", "pmos", 1.5, 0.13, 1, "PB", "PHI_DB", "IN", "VREF"),
-     dev(C, "XSr", "pmos", 1.5, 0.13, 1, "VINT", "INITB", "IN", "VREF"),
-     ("tap", "ntap", "VDD"),
+     dev(O, "XSi1", "pmos", 3, 0.13, 1, "G1", "CHP", "INP", "INP"),
+     dev(O, "XSi3", "pmos", 3, 0.13, 1, "G1", "CHN", "INM", "INP"),
+     ("tap", "ntap", "VREF"),
+     dev(O, "XSi2", "pmos", 3, 0.13, 1, "G2", "CHP", "INM", "INP"),
+     dev(O, "XSi4", "pmos", 3, 0.13, 1, "G2", "CHN", "INP", "INP"),
+     dev(K, "XIp", "pmos", 0.6, 0.13, 1, "INITB", "INIT", "VDD", "VDD"),
      dev(K, "XM3", "pmos", 0.5, 0.3, 1, "A", "A", "VDD", "VDD"),
-     dev(K, "XM4", "pmos", 0.5, 0.3, 1, "X", "A", "VDD", "VDD"),
      dev(K, "XM5", "pmos", 0.5, 0.3, 1, "Y", "X", "VDD", "VDD"),
-     dev(K, "XM7", "pmos", 0.3, 0.13, 1, "Y", "INITB", "VDD", "VDD"),
+     dev(K, "XM4", "pmos", 0.5, 0.3, 1, "X", "A", "VDD", "VDD"),
      dev(K, "XM8p", "pmos", 2, 2, 1, "O8", "VBP", "VDD", "VDD"),
      dev(K, "XM8", "pmos", 0.5, 0.13, 1, "COMP", "Y", "O8", "VDD"),
-     dev(K, "XIp", "pmos", 0.6, 0.13, 1, "INITB", "INIT", "VDD", "VDD")],
+     ("tap", "ntap", "VDD"),
+     dev(K, "XM7", "pmos", 0.3, 0.13, 1, "Y", "INITB", "VDD", "VDD")],
 ]
 
 # nets seen from the core: the OTA's and the comparator's ports are the ctia's and core's nets
@@ -142,9 +147,20 @@ def net(name):
     return ALIAS.get(name, name)
 
 
-# the gate legs' resistors, each drawn as series segments of one width (bodies in series add up)
-RESISTORS = [(O + "XRg", net(O + "gs"), "VSS", 110.0), (O + "XRgp", "VDD", net(O + "ps"), 100.0)]
+# the gate legs' resistors, each drawn as series segments of one width (bodies in series add up).
+# Each lies in the wiring channels in four horizontal segments under the tracks (poly under Metal1 and
+# Metal2), linked by Metal1 at their ends; its two ends beyond the rows' left edge, where each meets a
+# track of its net in its channel. (instance, length, its slots as (channel, place from the bottom), end nets)
+RESISTORS = [(O + "XRg", 110.0, [(1, 0), (1, 1), (2, 0), (2, 1)], ("VSS", net(O + "gs"))),
+             (O + "XRgp", 100.0, [(2, 2), (2, 3), (3, 0), (3, 1)], ("VDD", net(O + "ps")))]
 SEGMENTS = 4
+RES_PITCH = 0.86  # rhigh w=0.5 with its implants abutting
+RES_X = -0.525    # each segment's left end: its head's Metal1 0.18 clear of an end's jog beside the rows
+JOG = -0.35       # where an end's Metal1 comes down or up to its track, 0.2 from the rows' stub pads
+# PB's column stops this far short of running beside PA's for as long as VINT's runs beside IN's
+# (cap_match row of signoff run signoff/core.toml: 0.02 to 0.32 % at the five corners with -1.2 um;
+# 0 um read 0.42 % at ff_hot)
+TRIM = -1.2
 
 # inner nets that the benches probe, labelled so that they keep their schematic names
 PROBED = [C + "pb", C + "pa"] + [O + x for x in "t x1 x2 f1 f2 g1 g2 d1 n1 n2 gn gp".split()]
@@ -233,12 +249,14 @@ def place_rows(core, bases):
                     stubs.append((s if k % 2 == 0 else d, x + 0.15 + k * pitch, y + height, "sd", index))
                 first, end = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
                 cx = first + l / 2
-                core.box("GatPoly", min(first, cx - 0.15), y - 0.55, max(end, cx + 0.15), y - 0.18)
+                # the gate's contact 0.2 under the row: its Metal1 0.2 from the drains' and sources' strips,
+                # its poly 0.13 from the Activ (Gat.d 0.07) and 0.07 round the contact (Cnt.d)
+                core.box("GatPoly", min(first, cx - 0.15), y - 0.45, max(end, cx + 0.15), y - 0.13)
                 for k in range(ng):
                     core.box("GatPoly", first + k * pitch, y - 0.25, first + k * pitch + l, y)
-                core.box("Cont", cx - 0.08, y - 0.44, cx + 0.08, y - 0.28)
-                core.box("Metal1", cx - 0.13, y - 0.44, cx + 0.13, y - 0.28)
-                stubs.append((g, cx, y - 0.36, "g", index))
+                core.box("Cont", cx - 0.08, y - 0.36, cx + 0.08, y - 0.2)
+                core.box("Metal1", cx - 0.13, y - 0.36, cx + 0.13, y - 0.2)
+                stubs.append((g, cx, y - 0.28, "g", index))
             if this[0]:
                 wells.append((body, x, x + width))
             heights.append(height)
@@ -272,15 +290,28 @@ def left_edge(intervals):
 
 def main():
     out = next((a for a in sys.argv[1:] if a.endswith(".gds")), "build/layout/core.gds")
-    png = sys.argv[sys.argv.index("--png") + 1] if "--png" in sys.argv else None
     nrows = len(ROWS)
     # 1. where each net meets each channel: channel c lies below row c, channel nrows above the top row
     stubs, _ = place_rows(Core(), [0.0] * nrows)
     groups = {}
     for name, x, _, kind, r in stubs:
         groups.setdefault((r + 1 if kind == "sd" else r, kind), {}).setdefault(name, []).append(x)
+    ends = []  # (net, channel, slot): each resistor end joins its net's track in its channel
+    for inst, length, slots, nets in RESISTORS:
+        for k, (name, (c, slot)) in enumerate(zip(nets, (slots[0], slots[-1]))):
+            ends.append((name, c, slot))
+            groups.setdefault((c, "sd"), {}).setdefault(name, []).append(JOG)
+    # each channel's slots from its top down, 0.86 apart: the segments of a channel share their length,
+    # so that their heads lie side by side
+    pair_of = {(c, slot): (inst, j // 2) for inst, length, slots, nets in RESISTORS for j, (c, slot) in enumerate(slots)}
+    n_res = {c: 1 + max(slot for cc, slot in pair_of if cc == c) for c, _ in pair_of}
+    depth = {}
+    for c, n in n_res.items():
+        depth[(c, n - 1)] = 0.0
+        for slot in range(n - 2, -1, -1):
+            depth[(c, slot)] = depth[(c, slot + 1)] + RES_PITCH
     # 2. one Metal3 column a net that meets more than one channel half, or is a port, a plate or a resistor end
-    RES, CAP = -1, nrows + 1  # the resistors lie below channel 0, the capacitors above the top channel
+    CAP = nrows + 1  # the capacitors lie above the top channel
     span = {}
     for (c, _), nets in groups.items():
         for name, xs in nets.items():
@@ -289,16 +320,12 @@ def main():
     for name in ("VINT", "IN", "xctia/pb", "xctia/pa"):
         lo, hi, seen, xs = span[name]
         span[name] = (lo, CAP, seen + 1, xs)
-    for _, a, b, _ in RESISTORS:
-        for name in (a, b):
-            lo, hi, seen, xs = span[name]
-            span[name] = (RES, hi, seen + 1, xs)
     columns, taken = {}, {}
-    # the resistors' ends take the columns at the left edge, the plates' four the next ones
-    fixed = [name for _, a, b, _ in RESISTORS for name in (a, b)] + ["VINT", "IN", "xctia/pb", "xctia/pa"]
+    # the plates' four take the first columns, whole
+    fixed = ["VINT", "IN", "xctia/pb", "xctia/pa"]
     for k, name in enumerate(dict.fromkeys(fixed)):
-        columns[name] = -0.5 - k * COLUMN
-        taken.setdefault(columns[name], []).append(span[name][:2])
+        columns[name] = round(k * COLUMN, 3)
+        taken.setdefault(columns[name], []).append((-1, CAP + 1))
     for name, (lo, hi, seen, xs) in sorted(span.items(), key=lambda item: -(item[1][1] - item[1][0])):
         if name in columns or (seen < 2 and name not in PORTS):
             continue
@@ -310,46 +337,76 @@ def main():
                 columns[name] = x
                 taken.setdefault(x, []).append((lo, hi))
                 break
-    # 3. the tracks of each channel half
-    plan = {}
-    for (c, kind), nets in groups.items():
-        intervals = []
-        for name, xs in nets.items():
-            xs = xs + ([columns[name]] if name in columns else [])
-            a, b = min(xs) - 0.15, max(xs) + 0.15
-            if b - a < 0.8:
-                a, b = (a + b) / 2 - 0.4, (a + b) / 2 + 0.4
-            intervals.append((a, b, name))
-        plan[(c, kind)] = left_edge(intervals)
+    # 3. the tracks of each channel, shared by its two halves: the drains and sources of the row below
+    #    fill them from the bottom, the gates of the row above from the top; a gate's track lies above
+    #    that of any drain or source whose stub it would meet (their Metal1 stubs face each other)
+    plan, ntracks = {}, {}
+    for c in range(nrows + 1):
+        intervals = {}
+        for kind in ("sd", "g"):
+            intervals[kind] = []
+            for name, xs in groups.get((c, kind), {}).items():
+                xs = xs + ([columns[name]] if name in columns else [])
+                a, b = min(xs) - 0.15, max(xs) + 0.15
+                if b - a < 0.8:
+                    a, b = (a + b) / 2 - 0.4, (a + b) / 2 + 0.4
+                intervals[kind].append((a, b, name))
+        sd = left_edge(intervals["sd"])
+        slot_of = {name: k for k, track in enumerate(sd) for _, _, name in track}
+        stub_x = {kind: groups.get((c, kind), {}) for kind in ("sd", "g")}
+        total = max(len(sd), 1 if intervals["g"] else 0)
+        while True:
+            slots = [list(track) for track in sd] + [[] for _ in range(total - len(sd))]
+            placed, ok = {}, True
+            for a, b, name in sorted(intervals["g"]):
+                floor = max([slot_of[other] + 1 for other, xs in stub_x["sd"].items()
+                             if any(abs(xa - xb) < 0.45 for xa in xs for xb in stub_x["g"][name])], default=0)
+                for k in range(total - 1, floor - 1, -1):
+                    if all(b + 0.25 <= a2 or b2 + 0.25 <= a for a2, b2, _ in slots[k]):
+                        slots[k].append((a, b, name))
+                        placed[name] = k
+                        break
+                else:
+                    ok = False
+                    break
+            if ok:
+                break
+            total += 1
+        ntracks[c] = total
+        plan[(c, "sd")] = [(k, track) for k, track in enumerate(sd)]
+        byslot = {}
+        for a, b, name in intervals["g"]:
+            byslot.setdefault(placed[name], []).append((a, b, name))
+        plan[(c, "g")] = sorted(byslot.items())
     # 4. the rows' bases: each channel as tall as its tracks
     heights = [max(w / ng for *_, w, l, ng, d, g, s, b in [i for i in row if i[0] != "tap"]) for row in ROWS]
     bases, track_y, y = [], {}, 0.0
-    res_top = 0.0
-    # resistor band: SEGMENTS segments a resistor, 0.86 apart, from y = 0.6
-    res_y = [0.6 + k * 0.86 + (k // SEGMENTS) * 0.6 for k in range(SEGMENTS * len(RESISTORS))]
-    y = res_y[-1] + 0.5 + 0.5
+    # a channel with resistor segments is tall enough for them: their poly 0.85 under the row above
+    # above (SalBlock 0.2 out, 0.2 from GatPoly, Sal.d) and 0.58 over NMOS (0.81 over PMOS: EXTBlock
+    # 0.31 from pSD, EXTB.c) below
+    pmos_row = [any(i[1] == "pmos" for i in row if i[0] != "tap") for row in ROWS]
+    y = 0.0
     for c in range(nrows + 1):
-        sd, g = plan.get((c, "sd"), []), plan.get((c, "g"), [])
         y0 = y + (0.35 if c else 0.2)
-        for k, track in enumerate(sd):
-            track_y[(c, "sd", k)] = y0 + k * TRACK
-        y0 += len(sd) * TRACK
-        for k, track in enumerate(g):
-            track_y[(c, "g", k)] = y0 + k * TRACK
-        y0 += len(g) * TRACK
+        for kind in ("sd", "g"):
+            for k, track in plan[(c, kind)]:
+                track_y[(c, kind, k)] = y0 + k * TRACK
+        y0 += ntracks[c] * TRACK
         if c < nrows:
-            base = max(y0 - TRACK + 0.8, y + 1.3)
+            base = max(y0 - TRACK + 0.7, y + 1.3)
+            if c in n_res:
+                base = max(base, y + (0.81 if pmos_row[c - 1] else 0.58) + 0.5 + depth[(c, 0)] + 0.85)
             bases.append(base)
             y = base + heights[c]
         else:
             y = y0
-    top_y = y
+    top_y = y - TRACK + 0.145  # the top tracks' Via2 pads
     # 5. draw
     core = Core()
     stubs, tops = place_rows(core, bases)
     at = {}
     for (c, kind), tracks in plan.items():
-        for k, track in enumerate(tracks):
+        for k, track in tracks:
             ty = track_y[(c, kind, k)]
             for a, b, name in track:
                 core.box("Metal2", a, ty - 0.1, b, ty + 0.1)
@@ -360,64 +417,119 @@ def main():
         core.box("Metal1", x - 0.08, min(y_from, ty), x + 0.08, max(y_from, ty))
         core.via1(x, ty)
     col_y = {name: [ty for _, ty, a, b in at.get(name, []) if a <= columns[name] <= b] for name in columns}
-    # resistors: horizontal segments in series, both ends at the left
-    x_res = 0.6
-    for k, (inst, a, b, length) in enumerate(RESISTORS):
-        seg = length / SEGMENTS
-        ys = res_y[k * SEGMENTS:(k + 1) * SEGMENTS]
+    # resistors: each segment's right end where no Metal1 crosses its channel's resistor band, so that
+    # the heads and the links between them find room between the stubs
+    metal1 = []  # (x1, x2, y1, y2) of each stub with its via pad
+    for name, x, y_from, kind, r in stubs:
+        c = r + 1 if kind == "sd" else r
+        ty = next(ty for (cc, kk), ty, a, b in at[name] if cc == c and kk == kind and a <= x <= b)
+        metal1.append((x - 0.145, x + 0.145, min(y_from, ty) - 0.105, max(y_from, ty) + 0.105))
+    end_metal1 = {}
+    def res_y(c, slot):
+        return bases[c] - 0.85 - 0.5 - depth[(c, slot)]
+    # all left ends at RES_X; the segments of a channel as long as puts their right ends, and the links
+    # between them, where no Metal1 crosses the channel's resistor band. The channel that holds a pair of
+    # each resistor sets the other two: each resistor's two pairs add up to half its length
+    def clear(c, seg):
+        ys_c = [res_y(cc, slot) for cc, slot in pair_of if cc == c]
+        lo, hi, x = min(ys_c) - 0.2, max(ys_c) + 0.7, RES_X + seg
+        return not any(x - 0.03 < x2 and x1 < x + 0.59 and y1 < hi and lo < y2 for x1, x2, y1, y2 in metal1)
+    shared = next(c for c in n_res if len({pair_of[(c, slot)][0] for slot in range(n_res[c])}) > 1)
+    nominal = sum(length for _, length, _, _ in RESISTORS) / (2 * SEGMENTS)
+    for shared_l in sorted((k * 0.01 for k in range(2000, 3200)), key=lambda v: abs(v - nominal)):
+        seg_of = {shared: shared_l}
+        for inst, length, slots, nets in RESISTORS:
+            seg_of.update({c: length / 2 - shared_l for c, _ in slots if c != shared})
+        if all(clear(c, v) for c, v in seg_of.items()):
+            break
+    for inst, length, slots, nets in RESISTORS:
+        ys = [res_y(c, slot) for c, slot in slots]
+        segs = [seg_of[c] for c, _ in slots]
+        x_left = {j: RES_X for j in range(SEGMENTS)}
         for j, yy in enumerate(ys):
-            core.pcell("rhigh", {"w": "0.5u", "l": f"{seg:g}u", "b": "0"}, x_res + seg, yy, rot=90)
+            core.pcell("rhigh", {"w": "0.5u", "l": f"{segs[j]:.2f}u", "b": "0"}, x_left[j] + segs[j], yy, rot=90)
         for j in range(SEGMENTS - 1):
-            hx = x_res + seg + 0.28 if j % 2 == 0 else x_res - 0.28
+            if j % 2 == 0:  # at the right end
+                hx = x_left[j] + segs[j] + 0.28
+            else:           # at the left end, beside the rows
+                hx = min(x_left[j], x_left[j + 1]) - 0.28
+                core.box("Metal1", hx - 0.13, ys[j] + 0.02, x_left[j] - 0.15, ys[j] + 0.48)
+                core.box("Metal1", hx - 0.13, ys[j + 1] + 0.02, x_left[j + 1] - 0.15, ys[j + 1] + 0.48)
             core.box("Metal1", hx - 0.13, ys[j] + 0.02, hx + 0.13, ys[j + 1] + 0.48)
-        for name, yy in ((a, ys[0]), (b, ys[-1])):
-            hy = yy + 0.25
-            core.via1(x_res - 0.28, hy)
-            core.box("Metal2", columns[name] - 0.1, hy - 0.1, x_res - 0.28, hy + 0.1)
-            col_y[name].append(hy)
-    # capacitors: ABBA BAAB in one row over the devices; A is Cint (VINT over IN), B is Creset/CDS (PB over PA)
-    order = "ABBABAAB"
-    pitch, x_c = 4.30, 0.6 - 0.0
-    y_c = top_y - 6.1
-    units = {"A": [f"{C}XCi{k}" for k in range(1, 5)], "B": [f"{C}XCr{k}" for k in range(1, 5)]}
-    bus = {"A": (y_c + 4.345, y_c + 5.985), "B": (y_c - 3.095, y_c - 1.455)}
-    line = {"A": y_c + 3.24, "B": y_c - 0.35}
+        # each end: Metal1 to its jog and on to its net's track in the channel, Via1 there. A second end in
+        # a channel has its jog left of the heads, its track run on to it
+        for j, name in ((0, nets[0]), (SEGMENTS - 1, nets[1])):
+            c, slot = slots[j]
+            hy = ys[j] + 0.25
+            ty, a = next((ty, a) for (cc, kk), ty, a, b in at[name] if cc == c and kk == "sd" and a <= JOG <= b)
+            end_metal1.setdefault(c, []).append((name, hy, ty, a, x_left[j] - 0.15))
+    for c, items in end_metal1.items():
+        for k, (name, hy, ty, a, x_head) in enumerate(items):
+            jog = JOG if k == 0 else min(x_left.values()) - 0.43 - 0.18 - 0.145
+            core.box("Metal1", jog - 0.08, min(hy, ty), jog + 0.08, max(hy, ty))
+            core.box("Metal1", min(jog - 0.145, x_head), hy - 0.105, max(jog + 0.145, x_head), hy + 0.105)
+            core.via1(jog, ty)
+            if jog < a:
+                core.box("Metal2", jog - 0.145, ty - 0.1, a, ty + 0.1)
+    # capacitors: a 2 x 4 common-centroid array over the devices, ABBA above BAAB; A is Cint (VINT over
+    # IN), B is Creset/CDS (PB over PA). Top plates on TopMetal1: A's comb on the buses above and below
+    # the array, joined by a strap at its left; B's on the bus between the two rows. Bottom plates on
+    # Metal4 lines, two a row, each taken left to its column.
+    pitch = 4.30
+    x_c = columns["VINT"] + 2.5
+    y_t = top_y - 6.1            # the upper row; the lower row 7.44 below (1.64 of TopMetal1 space each side of B's bus)
+    y_b = y_t - 7.44
+    bus = {"A": [(y_t + 4.345, y_t + 5.985), (y_b - 3.095, y_b - 1.455)], "B": [(y_t - 3.095, y_t - 1.455)]}
     plates = {"A": ("VINT", "IN"), "B": ("xctia/pb", "xctia/pa")}
-    for k, which in enumerate(order):
-        x = x_c + k * pitch
-        core.pcell("cmim", {"w": "2.89u", "l": "2.89u"}, x, y_c)
-        y1, y2 = (y_c + 2.705, bus["A"][0]) if which == "A" else (bus["B"][1], y_c + 0.185)
-        core.box("TopMetal1", x + 0.185, y1 - 0.1, x + 2.705, y2 + 0.1)
-        core.via4(x + 1.445, line[which])
+    array = [(y_t, "ABBA"), (y_b, "BAAB")]
+    right = x_c + 3 * pitch + 2.705
+    for r, (yr, order) in enumerate(array):
+        for k, which in enumerate(order):
+            x = x_c + k * pitch
+            core.pcell("cmim", {"w": "2.89u", "l": "2.89u"}, x, yr)
+            # each top plate to the nearest bus of its own net: up from the upper row's A and the lower row's B
+            goes_up = (which == "A") == (r == 0)
+            y1, y2 = (yr + 2.705, yr + 4.345) if goes_up else (yr - 1.455, yr + 0.185)
+            core.box("TopMetal1", x + 0.185, y1 - 0.1, x + 2.705, y2 + 0.1)
+            core.via4(x + 1.445, yr + 3.24 if which == "A" else yr - 0.35)
+        for which, ly in (("A", yr + 3.24), ("B", yr - 0.35)):
+            bx = columns[plates[which][1]]
+            core.box("Metal4", bx - 0.15, ly - 0.15, right + 0.785, ly + 0.15)
+            core.via3(bx, ly)
+            col_y[plates[which][1]].append(ly)
     for which in "AB":
-        core.box("TopMetal1", x_c + 0.185, bus[which][0], x_c + 7 * pitch + 2.705, bus[which][1])
-        core.box("Metal4", x_c - 0.6, line[which] - 0.15, x_c + 7 * pitch + 3.49, line[which] + 0.15)
-        top, bottom = plates[which]
-        # the top plate's comb comes down at its column, left of the array
-        dy = sum(bus[which]) / 2
-        cx = columns[top]
-        core.box("TopMetal1", cx - 0.82, bus[which][0], x_c + 0.185, bus[which][1])
-        core.box("TopVia1", cx - 0.21, dy - 0.21, cx + 0.21, dy + 0.21)
-        core.box("Metal5", cx - 0.31, dy - 0.31, cx + 0.31, dy + 0.31)
-        core.via4(cx, dy)
-        core.via3(cx, dy)
-        col_y[top].append(dy)
-        bx = columns[bottom]
-        core.box("Metal4", bx - 0.15, line[which] - 0.15, x_c, line[which] + 0.15)
-        core.via3(bx, line[which])
-        col_y[bottom].append(line[which])
+        for lo, hi in bus[which]:
+            core.box("TopMetal1", x_c + 0.185, lo, right, hi)
+    # A's strap at its column, left of the array; B's bus comes down to Metal4 and goes left to its column
+    cx = columns["VINT"]
+    core.box("TopMetal1", cx - 0.82, bus["A"][1][0], cx + 0.82, bus["A"][0][1])
+    core.box("TopMetal1", cx, bus["A"][0][0], x_c + 0.185, bus["A"][0][1])
+    core.box("TopMetal1", cx, bus["A"][1][0], x_c + 0.185, bus["A"][1][1])
+    for name, x, dy in (("VINT", cx, sum(bus["A"][0]) / 2), ("xctia/pb", x_c + 1.445 + pitch * 1.5, sum(bus["B"][0]) / 2)):
+        core.box("TopVia1", x - 0.21, dy - 0.21, x + 0.21, dy + 0.21)
+        core.box("Metal5", x - 0.31, dy - 0.31, x + 0.31, dy + 0.31)
+        core.via4(x, dy)
+        px = columns[name]
+        core.box("Metal4", px - 0.15, dy - 0.15, x, dy + 0.15)
+        core.via3(px, dy)
+        col_y[name].append(dy)
+    # the plates' columns stand side by side, VINT by IN and PB by PA, and each pair couples along the
+    # length the two run together: PB's column runs down beside PA's for VINT's length beside IN less TRIM
+    overlap = min(max(col_y["VINT"]), max(col_y["IN"])) - max(min(col_y["VINT"]), min(col_y["IN"]))
+    col_y["xctia/pb"].append(min(max(col_y["xctia/pb"]), max(col_y["xctia/pa"])) - overlap - TRIM)
     # 6. the columns, with a Via2 on each of their tracks
     for name, x in columns.items():
         ys = sorted(col_y[name])
         if not ys:
             continue
         lo, hi = ys[0], ys[-1]
-        if hi - lo < 0.75:
-            lo, hi = (lo + hi) / 2 - 0.38, (lo + hi) / 2 + 0.38
+        if hi - lo < 0.75:  # Metal3 area: a short column grows to 0.76, inside the box
+            lo = min(max((lo + hi) / 2 - 0.38, 0.245), top_y - 0.905)
+            hi = lo + 0.76
         core.box("Metal3", x - 0.1, lo - 0.145, x + 0.1, hi + 0.145)
         for yy in col_y[name]:
-            if name in at and any(abs(yy - ty) < 1e-6 for _, ty, _, _ in at[name]) or yy not in (line.values()):
-                core.via2(x, yy) if any(abs(yy - ty) < 1e-6 for _, ty, _, _ in at.get(name, [])) or yy < bases[0] else None
+            if any(abs(yy - ty) < 1e-6 for _, ty, _, _ in at.get(name, [])):
+                core.via2(x, yy)
         if name in PORTS:
             core.label("Metal3", name, x, ys[0])
     box0 = core.top.dbbox()
