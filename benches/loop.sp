@@ -72,6 +72,11 @@ Cstep  stp    in     1f
 * start the operating point near the loop's own, so .op does not settle on a railed solution
 .nodeset v(in)=0.70
 
+* The step checks' transients stopped within their first picoseconds with "timestep too
+* small" on VREF at ff_cold and ff_hot on the drawn core; a 1 GOhm shunt on every node (for
+* the configuration's 1 TOhm) lets them start, and moves the .ac margin by 0.02 deg (ff_hot).
+.option rshunt=1e9
+
 .control
 op
 let vddv = v(vdd)

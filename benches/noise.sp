@@ -117,7 +117,7 @@ print cint_ff
 set cint = "$&cint"
 alter vint2 acmag=0
 alter idet acmag=1
-if cint_ff < 40 or cint_ff > 60
+if cint_ff < 35 or cint_ff > 75
   echo "noise: Cint out of range"
   set cint = 0
 end

@@ -27,10 +27,13 @@ XMt   T    VBN  VSS  VSS  sg13_lv_nmos w=6u   l=2u   ng=6
 * ==============================================================================
 * Folding sources
 * ==============================================================================
-* 4.5 VBP units: the pair's 3 Iu plus about 0.8 Iu down each branch
+* 6 VBP units: the pair's 3 Iu plus about 3 Iu down each branch. At 4.5 units (0.8 Iu
+* down each branch) the drawn core's folding and mirror nodes put INIT's margin at
+* 54.3 deg (ff_hot); the branch current raises the cascodes' and mirror's gm over those
+* nodes' wiring, 64.0 deg at worst (loop bench, extracted core, ff_cold)
 * L = 1 um at the unit's W/L: a quarter of the gate, less noise and folding-node load
-XMp1  X1   VBP  VDD  VDD  sg13_lv_pmos w=4.5u l=1u   ng=3
-XMp2  X2   VBP  VDD  VDD  sg13_lv_pmos w=4.5u l=1u   ng=3
+XMp1  X1   VBP  VDD  VDD  sg13_lv_pmos w=6u   l=1u   ng=3
+XMp2  X2   VBP  VDD  VDD  sg13_lv_pmos w=6u   l=1u   ng=3
 
 * ==============================================================================
 * Output chopper (folding nodes)

@@ -102,7 +102,7 @@ ROWS = [
      dev(C, "XIap", "pmos", 0.6, 0.13, 1, "PHI_AB", "PHI_A", "VDD", "VDD"),
      dev(C, "XIdp", "pmos", 0.6, 0.13, 1, "PHI_DB", "PHI_D", "VDD", "VDD"),
      dev(O, "XMg1", "pmos", 2, 2, 1, "GN", "VBP", "VDD", "VDD"),
-     dev(O, "XMp1", "pmos", 4.5, 1, 3, "X1", "VBP", "VDD", "VDD"),
+     dev(O, "XMp1", "pmos", 6, 1, 3, "X1", "VBP", "VDD", "VDD"),
      dev(O, "XSo1", "pmos", 0.5, 0.13, 1, "X1", "CHP", "F1", "VDD"),
      dev(O, "XSo3", "pmos", 0.5, 0.13, 1, "X1", "CHN", "F2", "VDD"),
      dev(O, "XMc1", "pmos", 1, 1, 1, "D1", "GP", "F1", "VDD"),
@@ -110,7 +110,7 @@ ROWS = [
      dev(O, "XMc2", "pmos", 1, 1, 1, "OUT", "GP", "F2", "VDD"),
      dev(O, "XSo4", "pmos", 0.5, 0.13, 1, "X2", "CHN", "F1", "VDD"),
      dev(O, "XSo2", "pmos", 0.5, 0.13, 1, "X2", "CHP", "F2", "VDD"),
-     dev(O, "XMp2", "pmos", 4.5, 1, 3, "X2", "VBP", "VDD", "VDD"),
+     dev(O, "XMp2", "pmos", 6, 1, 3, "X2", "VBP", "VDD", "VDD"),
      dev(O, "XMgp", "pmos", 1, 1, 1, "GP", "GP", "PS", "VDD")],
     # row 3, PMOS on VREF: the input chopper and the charge-packet switches; the comparator's PMOS on VDD
     [dev(C, "XSr", "pmos", 1.5, 0.13, 1, "VINT", "INITB", "IN", "VREF"),
