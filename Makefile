@@ -58,5 +58,28 @@ packet-still: build
 noise-share:
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt --schematic --at chop_share=1
 
+# frame start in the dark, 30 seeds at tt and ss_cold (DR-1); several CPU-hours, result recorded
+frame-dark: build
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) frame_start --corner tt,ss_cold --samples 30 \
+	    --at idet=50p --at code=0 --out build/frame-dark > build/frame-dark.log 2>&1; \
+	    status=$$?; cat build/frame-dark.log; exit $$status
+
+# code 63 at ss_cold on the seed with the largest pair error at 10 nA, code 27 (DR-14):
+# the worst seed's own deck, rerun with only the code changed
+frame-code63: build
+	test -d build/frame-10n/spec/frame_start || $(SIGNOFF) sim $(CONFIG) frame_start \
+	    --corner ss_cold --samples 30 --at idet=10n --at code=27 --out build/frame-10n
+	worst=$$(grep -H '^pair_err_pct ' build/frame-10n/spec/frame_start/ss_cold*sample_*/run.log \
+	    | sort -t= -k2 -g | tail -1 | cut -d: -f1 | xargs dirname); \
+	rm -rf build/frame-code63 && mkdir -p build/frame-code63 && \
+	sed -E 's/^\.param code *= *27(\.0)?$$/.param code = 63/' $$worst/run.sp > build/frame-code63/run.sp && \
+	cp $$worst/cells.spice build/frame-code63/ && \
+	grep -o 'seed=[0-9]*' $$worst/run.sp | head -1 > build/frame-code63/result.txt && \
+	cd build/frame-code63 && SPICE_USERINIT_DIR=$(abspath build/frame-10n/spice) PDK=ihp-sg13g2 \
+	    ngspice -b run.sp > run.log 2>&1; status=$$?; \
+	grep -E '^(first_ratio|pair_err_pct|pulses_in_init|vint_over_mv|second_ratio) ' run.log >> result.txt; \
+	cat result.txt; exit $$status
+
 clean:
 	rm -rf build

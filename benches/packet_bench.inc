@@ -68,9 +68,12 @@ Bhold  hold_f 0      v={chop_hold}
 * one seed of 30 at tt), where PHI_P, PHI_A and PHI_D all sit low through INIT. A
 * powered-up latch resolves at once, so the bench starts it resolved, with no dump:
 * .ic for the transient, .nodeset for the operating point of the Cint .ac, which .ic
-* does not reach (seeds 10, 12 and 17 of the packet bench at ss_cold failed there).
+* does not reach (seeds 10, 12 and 17 of the packet bench at ss_cold failed there). The
+* one-shot's other bistables (the chopper's Q, the frame-start M and FS) get nodesets in
+* their INIT state too: on the drawn core seed 9 at ss_cold failed the .ac's operating
+* point without them.
 .ic v(xos.d)=0
-.nodeset v(xos.d)=0
+.nodeset v(xos.d)=0 v(xos.q)=0 v(xos.fs)=0 v(xos.m)=0
 * VOUT joined to VINT, as in the pixel
 Vj     vout   vint   0
 
@@ -109,8 +112,10 @@ Rdrv   drv    vint   1e12
 Vhold  hold   0      0.70
 Rhold  hold   in     1e12
 
-* trtol=1: at the default, PSP runs stopped near VBN with 'timestep too small'
-.option trtol=1
+* The transient runs at ngspice's default trtol: trtol=1, which an early cut needed
+* against 'timestep too small' near VBN, took 1.5 times as long; since the configuration's
+* rshunt and chgtol, 60 seeds at ss_cold and ff_hot ran without it (one failed in the
+* .ac's operating point, which the latch nodesets above mend).
 .save v(vint) v(in) v(vref) v(vth) v(php) v(pha) v(phd) v(chp) v(vdd) i(vhold) v(hold_f)
 
 .control
