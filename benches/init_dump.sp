@@ -41,7 +41,6 @@ Xdac   vref vspan c0 c1 c2 c3 c4 c5 vth vdd 0 dac6
 Xcore  in vint vint vref vth init phi_p phi_a phi_d chp chn comp vbn vbp vcn vcp vdd 0 core
 Xos    comp init pulse phi_p phi_a phi_d chp chn vbn vbp vdd 0 oneshot
 Cpad   in     0      15f
-Cw_int vint   0      2f
 Cw_th  vth    0      3f
 Cw_cmp comp   0      1f
 Cw_pp  phi_p  0      2f

@@ -5,7 +5,7 @@ loop: CTIA phase margin by Tian's two-injection return ratio between the core's 
 * The probe sits between the core's VOUT (OTA output) and VINT (Cint, comparator) pins: a 0 V series source Vz
 * and a 0 A shunt source Iz, two .ac runs. Tv = -v(vout)/v(vint) with Vz on, Ti = -(1 + i(Vz))/i(Vz) with Iz on,
 * T = (Tv Ti - 1)/(Tv + Ti + 2); on an RC loop with a transconductor this matches the return ratio found by hand
-* to 1e-14. Loads: detector 150 fF and pad 15 fF on IN, the core's comparator and 2 fF of wire on VINT. DC path
+* to 1e-14. Loads: detector 150 fF and pad 15 fF on IN, the core's comparator on VINT (its wiring in the drawn core's extraction). DC path
 * in integration (DR-5): a 1 MH inductor from VINT to IN in series with the source that sets VINT, dark current 0
 * (its resonance with IN is near 400 Hz; a 1 GH one kicks VINT by 0.1 V in the transient's first step).
 * States: Creset off IN (PHI_P high) and on IN (PHI_A and PHI_D high), chopper 0 and 1, VINT near 0.30 V and
@@ -55,7 +55,6 @@ Rchn   chns   chn    1k
 Xcore  in vout vint vref vth init php pha phd chp chn comp vbn vbp vcn vcp vdd 0 core
 Vz     vint   vout   dc 0 ac 1
 Iz     0      vout   dc 0 ac 0
-Cw_int vint   0      2f
 Ccomp  comp   0      5f
 
 * ==============================================================================

@@ -5,7 +5,7 @@ noise: ENC estimate of the CTIA in integration from .noise of the core
 * An estimate: ngspice has no periodic noise analysis, so the chopper is held in one state per run and the noise
 * folded by its toggling is left out. .noise of the core in integration (PHI_P high: plate B on VREF, plate A on
 * VTH) with the detector (150 fF) and pad (15 fF) on IN, dark current 0 (its noise is excluded), the core's
-* comparator and 2 fF of wire on VINT; VOUT and VINT joined as in the pixel. DC path (DR-5): a 1 MH inductor from
+* comparator on VINT (its wiring in the drawn core's extraction); VOUT and VINT joined as in the pixel. DC path (DR-5): a 1 MH inductor from
 * VINT to IN in series with the source that sets VINT, both noiseless; the bench's level and gate resistors are
 * noiseless too, so only the IP makes noise. Output V(VINT), 1 MHz to 1 GHz; ENC = Cint x v_rms / q with
 * sqrt(kT Creset)/q in quadrature, Creset = Cint (matched units). Cint is the capacitance between a second core's
@@ -66,7 +66,6 @@ Rchn   chns   chn    1k     noisy=0
 * Core under test: VOUT and VINT joined
 * ==============================================================================
 Xcore  in vint vint vref vth lo hi lo lo chp chn comp vbn vbp vcn vcp vdd 0 core
-Cw_int vint   0      2f
 Ccomp  comp   0      5f
 
 * ==============================================================================

@@ -82,7 +82,6 @@ Vj     vout   vint   0
 * ==============================================================================
 * the core's COMP keeps the oneshot's input estimate and its route
 Ccomp  comp   0      4f
-Cw_int vint   0      2f
 Cw_th  vth    0      3f
 Cw_pp  php    0      2f
 Cw_pa  pha    0      2f

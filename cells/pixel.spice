@@ -16,12 +16,14 @@ Xcore  IN VINT VINT VREF VTH INIT PHI_P PHI_A PHI_D CHP CHN COMP VBN VBP VCN VCP
 Xos    COMP INIT PULSE PHI_P PHI_A PHI_D CHP CHN VBN VBP VDD VSS oneshot
 
 * ==============================================================================
-* Wire-load estimates until the core is drawn
+* Wire-load estimates for the routes between blocks
 * ==============================================================================
+* VINT lies inside the drawn core, whose extraction carries its wiring; the routes
+* between the core, the one-shot, the DAC and the bias stay estimates until the
+* pixel is drawn.
 * bump pad on IN
 Cpad   IN    VSS  15f
 * short local routes, about 0.2 fF/um
-Cw_int VINT  VSS  2f
 Cw_th  VTH   VSS  3f
 Cw_cmp COMP  VSS  1f
 Cw_pp  PHI_P VSS  2f
