@@ -56,23 +56,24 @@ XL2p1 L2p   T     VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
 XL2p2 DB    D     L2p   VDD  sg13_lv_pmos w=0.6u l=0.13u
 
 * ==============================================================================
-* Width timer: CW charged while D is high, WX ends the dump
+* Width timer: CW charged while D is high
 * ==============================================================================
-* CW is an NMOS gate, not a cap_cmim: below Vtn it holds little charge, so the swing
-* that counts is about VDD - Vsg - Vtn, which grows where the bias current grows
-* (DR-8). On a cap_cmim the dump spread 56 to 200 ns over the corners (benches/oneshot.sp).
-XWs   Ws    VBP   VDD   VDD  sg13_lv_pmos w=1u   l=2u
-XWsw  CW    DB    Ws    VDD  sg13_lv_pmos w=0.3u l=0.13u
-XWr   CW    DB    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
-* dump 106 ns at tt, 62 to 121 ns over the corners (benches/oneshot.sp)
-XCw   VSS   CW    VSS   VSS  sg13_lv_nmos w=1.98u l=1.98u
-* detector against a unit sink, enabled only in the dump
-XWd   WO    CW    VDD   VDD  sg13_lv_pmos w=0.5u l=0.5u
-* enable on the drain side, so no source swing kicks VBN
-XWe   WO    D     Wk    VSS  sg13_lv_nmos w=0.3u l=0.13u
-XWk   Wk    VBN   VSS   VSS  sg13_lv_nmos w=1u   l=2u
-XWin  WX    WO    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
-XWip  WX    WO    VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
+* two stacked unit-width fingers, the tail's finger: about Iu/8, a fixed fraction of the tail
+XWs   Ws    VBP   VDD   VDD  sg13_lv_pmos w=0.5u l=2u
+XWs2  Ws2   VBP   Ws    VDD  sg13_lv_pmos w=0.5u l=2u
+XWsw  CW    DB    Ws2   VDD  sg13_lv_pmos w=0.3u l=0.13u
+XWr   CW    WR    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+* WR: DB with its fall delayed by an Iu/2-starved inverter, a few ns, so CW is held at VSS
+* until the comparator's common source has settled from its enable step (its kick through
+* the input's gate would otherwise start the ramp some mV up, more after a long idle)
+XWd1s Wd1s  VBP   VDD   VDD  sg13_lv_pmos w=0.5u l=1u
+XWd1p Wd1   DB    Wd1s  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XWd1n Wd1   DB    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XWd2n WR    Wd1   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XWd2p WR    Wd1   VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
+* a linear cap_cmim, the trip a resistor drop (timer comparator below): dump 103 ns at tt,
+* 76 to 140 ns over the five corners and the six crossings (benches/oneshot.sp)
+XCw   CW    VSS   cap_cmim w=9.2u l=9.2u
 
 * ==============================================================================
 * Phase delays: two starved inverters, tau = C x VDD/2 / I
@@ -121,16 +122,72 @@ XDop  PHI_D DD    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
 * ==============================================================================
 * Re-arm timer: CR charged while PHI_P is high, RDY after t_P,min
 * ==============================================================================
-* NMOS gate as in the width timer; t_P,min 192 ns at tt, 113 ns at ff_hot (benches/oneshot.sp)
-XRs   Rs    VBP   VDD   VDD  sg13_lv_pmos w=1u   l=4u
-XRsw  CR    PB    Rs    VDD  sg13_lv_pmos w=0.3u l=0.13u
-XRr   CR    PB    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
-XCr   VSS   CR    VSS   VSS  sg13_lv_nmos w=1.8u  l=1.8u
-XRd   RO    CR    VDD   VDD  sg13_lv_pmos w=0.5u l=0.5u
-XRe   RO    PP    Rk    VSS  sg13_lv_nmos w=0.3u l=0.13u
-XRk   Rk    VBN   VSS   VSS  sg13_lv_nmos w=1u   l=2u
-XRin  RDY   RO    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
-XRip  RDY   RO    VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
+XRs   Rs    VBP   VDD   VDD  sg13_lv_pmos w=0.5u l=2u
+XRs2  Rs2   VBP   Rs    VDD  sg13_lv_pmos w=0.5u l=2u
+* charging stops at RDY, so CR rests near its trip level and draws nothing while waiting
+XRsy  Rs3   RDY   Rs2   VDD  sg13_lv_pmos w=0.3u l=0.13u
+XRsw  CR    PB    Rs3   VDD  sg13_lv_pmos w=0.3u l=0.13u
+XRr   CR    RR    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+* RR: PB with its fall delayed, as WR
+XRd1s Rd1s  VBP   VDD   VDD  sg13_lv_pmos w=0.5u l=1u
+XRd1p Rd1   PB    Rd1s  VDD  sg13_lv_pmos w=0.3u l=0.13u
+XRd1n Rd1   PB    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XRd2n RR    Rd1   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XRd2p RR    Rd1   VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
+* t_P,min 147 ns at tt, 105 to 209 ns over the corners and crossings (at least 82 ns, DR-4),
+* highest rate at least 2.26 MHz (benches/oneshot.sp)
+XCr   CR    VSS   cap_cmim w=10.4u l=10.4u
+
+* ==============================================================================
+* Timer comparator: shared by the two ramps, which never run together
+* ==============================================================================
+* A PMOS pair with an rhigh in the reference side's source trips when the ramp reaches
+* half the tail current times that rhigh: the time is C x R times a ratio of two mirrors
+* of Iu, so the bias current's spread cancels (DR-8); the rhigh and cap_cmim corners remain.
+* on in the dump, and in PHI_P until RDY: ENB = NOT(D + PP . RDYB)
+XEn1  ENB   D     VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XEn2  ENB   PP    Ea    VSS  sg13_lv_nmos w=0.3u l=0.13u
+XEn3  Ea    RDYB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XEp1  Ep    D     VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
+XEp2  ENB   PP    Ep    VDD  sg13_lv_pmos w=0.6u l=0.13u
+XEp3  ENB   RDYB  Ep    VDD  sg13_lv_pmos w=0.6u l=0.13u
+* tail: 8 fingers of the charging sources' finger, about 1 uA, so their ratio holds over
+* the corners; the switch on the drain side keeps the kicks off VBP
+XKt   Kt    VBP   VDD   VDD  sg13_lv_pmos w=4u l=2u ng=8
+XKe   KS    ENB   Kt    VDD  sg13_lv_pmos w=1u l=0.13u
+* ramp inputs, each in its own phase; wells at the common source
+XKw   Yw    CW    KS    KS   sg13_lv_pmos w=2u l=0.5u
+XKwd  Yw    D     Y     VSS  sg13_lv_nmos w=0.5u l=0.13u
+XKr   Yr    CR    KS    KS   sg13_lv_pmos w=2u l=0.5u
+XKrd  Yr    PP    Y     VSS  sg13_lv_nmos w=0.5u l=0.13u
+* reference side: gate on VSS; half the tail's 1 uA across about 59 kOhm, some 30 mV at tt
+XKR   KS    SR    VSS   rhigh w=0.5u l=20u b=0
+XKm   Z     VSS   SR    SR   sg13_lv_pmos w=2u l=0.5u
+XKn1  Y     Y     VSS   VSS  sg13_lv_nmos w=1u l=0.5u
+XKn2  Z     Y     VSS   VSS  sg13_lv_nmos w=1u l=0.5u
+* Z cleared while off, so each ramp starts from an untripped comparator
+XKz   Z     ENB   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+* second stage, KO low = tripped: the long NMOS needs Z some nUT above Y to outrun its load,
+* an offset that grows with temperature while the rhigh's drop falls, and so narrows the spread
+XKo   KO    Z     VSS   VSS  sg13_lv_nmos w=0.3u l=5u
+XKl   KO    VBP   VDD   VDD  sg13_lv_pmos w=0.5u l=2u
+* KO pulled up at once when the comparator turns off, not by the weak load
+XEin  EN    ENB   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XEip  EN    ENB   VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
+XKu   KO    EN    VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u
+* WX = tripped: ends the dump; in PHI_P it sets RDY (and holds D low, as D already is)
+XWin  WX    KO    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XWip  WX    KO    VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
+* RDY = NOR(PB, RDYB), RDYB = NOR(WX, RDY): set by the trip, cleared by the dump; RDY
+* turns the tail off, so the one-shot draws no standing current while it waits
+XQ1n1 RDY   PB    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XQ1n2 RDY   RDYB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XQ1p1 Q1p   PB    VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
+XQ1p2 RDY   RDYB  Q1p   VDD  sg13_lv_pmos w=0.6u l=0.13u
+XQ2n1 RDYB  WX    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XQ2n2 RDYB  RDY   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XQ2p1 Q2p   WX    VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
+XQ2p2 RDYB  RDY   Q2p   VDD  sg13_lv_pmos w=0.6u l=0.13u
 
 * ==============================================================================
 * Frame start: FS set after the first dump since ARM rose
