@@ -23,41 +23,43 @@ A 10-bit ripple counter with an overflow flag counts the pulses and turns into a
                                                         | PULSE
                                                         v
                                  counter (10 bits + overflow, serial readout; not built yet)
+
+  core: drawn (layout/core.py), DRC and LVS clean, simulated from its extraction
 ```
 
 ## 1. Results
 
-The table below gives each row of the specification with its present figure, the worst over the corners that the row
-names. Every figure comes from the schematic (no layout is drawn yet) and was made by `signoff sim signoff/pixel.toml
-BENCH --corner ...` at the corners named, the same decks that `signoff run` judges. Open rows are listed in
-`signoff/pending`.
+The table gives each row of the specification with its worst figure over the corners that the row names. The core
+(CTIA and comparator) is drawn (`layout/core.py`, 847.9 um2 against the 850 um2 budget) and every bench that holds it
+simulates its extraction (capacitance only); bias_ref, dac6 and the one-shot are still schematics with wire-load
+estimates between the blocks. Figures marked CI come from the sign-off run of this revision (`signoff run
+signoff/pixel.toml`, run by `make test`); the others from `signoff sim signoff/pixel.toml BENCH --corner ...` on the
+same netlists, as named. Open rows are listed in `signoff/pending`.
 
 | row | limit | figure, worst corner | bench | state |
 |---|---|---|---|---|
-| count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | 0.31 % at ss_cold (0.21 % at tt) | `count`, five corners | met on the schematic |
-| ENC estimate with the detector load | <= 800 e- rms | 423 e- at ss_hot | `noise`, five corners | met on the schematic |
-| stretch: ENC estimate at typical | <= 400 e- rms | 378 e- at tt | `noise`, tt | met on the schematic |
-| CTIA phase margin with the detector load | >= 55 deg | 62.2 deg at ff_hot (INIT state) | `loop`, five corners | met on the schematic |
-| reference start-up, 1 us and 100 us ramps | <= 20 us | 8.9 us at ss_cold (1 us ramp) | `startup`, five corners | met on the schematic |
-| pixel power at 1 nA, DAC string included | <= 12 uW | 8.09 uW at tt, counter not included | `power`, tt | met on the schematic, counter open |
-| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 1.85 % at ss_cold (27 of 30 seeds), 1.33 % at tt | `packet`, 30 seeds a corner, in `signoff run` | open: 3 seeds at ss_cold fail the bench's operating point |
+| count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | RESULT_COUNT | `count`, five corners | RESULT_COUNT_STATE |
+| ENC estimate with the detector load | <= 800 e- rms | 429 e- at ss_hot (386 e- at tt), `signoff sim` noise at five corners | `noise` | met, extracted core |
+| stretch: ENC estimate at typical | <= 400 e- rms | 386 e- at tt | `noise`, tt | met, extracted core |
+| CTIA phase margin with the detector load | >= 55 deg | 63.9 deg at ff_cold (INIT state), `signoff sim` loop at five corners | `loop` | met, extracted core |
+| reference start-up, 1 us and 100 us ramps | <= 20 us | 8.9 us at ss_cold (1 us ramp) | `startup`, five corners | met |
+| pixel power at 1 nA, DAC string included | <= 12 uW | 9.21 uW at tt, counter not included, `signoff sim` power at tt | `power`, tt | met, counter open |
+| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | RESULT_SIGMA | `packet`, 30 seeds a corner | RESULT_SIGMA_STATE |
 | model against transistors, counts per pC | <= 3 % | not built | `model` | open |
 | counter function, flow slack and DRC | 0 failures, >= 0 ns, 0 | not built | `counter`, `flow` | open |
 
-The project adds rows of its own: `converts_tt` (the count error at typical, met at 0.21 %), and the noise bench's
-guards `noise_setpoint` (VINT within 5 mV of its set point: at most 0.50 mV), `noise_saturation` (the OTA's
-signal-path devices saturated: met at tt and ss_cold, open at the other three corners, where the NMOS cascodes leave
-saturation) and `chopper_vds` (input-chopper |Vds| below 5 mV: at most 0.63 mV).
+The core's own configuration, `signoff/core.toml`, passes: DRC with no error, LVS matched, and Creset/CDS against
+Cint within 0.016 to 0.325 % at the five corners (row `cap_match`, at most 0.5 %); its planted layout fault (one
+Creset unit on Cint's plate) reads 23.6 to 24.0 % and is caught.
 
-Each block's own bench prints its main figures. The table gives them at tt, with the range over the five corners.
-
-| block | bench | figures at tt (five corners) |
-|---|---|---|
-| bias_ref | `bias_ref` | reference 0.50 uA (0.30 to 1.15 uA), 1.35 uW, 0.65 % change from 1.08 to 1.32 V (at most 0.72 %) |
-| ota (in core) | `loop`, `noise` | margin 67.4 deg in INIT, crossover 22.5 MHz; output noise share of the chopper switches 5.8 % |
-| comparator | `comparator` | delay 33.9 ns at the 10 nA ramp (23 to 45 ns), 0.69 uA, 13 fF on VINT at the trip point |
-| oneshot | `oneshot` | dump 106 ns (62 to 121 ns), t_P,min 192 ns, highest rate 2.9 MHz (at least 2.54 MHz), ARM 61 ns after INIT (27 to 109 ns) |
-| dac6 | `dac6` | Vth 198.9 mV at code 27, R_out at most 96 kOhm over the codes (at most 195 kOhm), string 1.46 uA |
+The project adds rows of its own for the design review's tests (`doc/design_review.rst` gives each with its result):
+the noise bench's guards (`noise_setpoint`, `noise_saturation`, `chopper_vds`), the DAC's output resistance
+(`dac_rout`), the one-shot's dump, highest rate, t_P,min and phase overlaps (`dump_min`, `dump_max`, `rate_max`,
+`tpmin`, `phase_overlap`), the comparator's delay, the reference's supply change and its start from the zero state
+(`iref_supply`, `startup_zero`), the switches' R_on at 0.70 V (`chopper_ron`, `switch_ron`), INIT rising into a dump
+(`init_*`), the count over 0.5 to 10 nA and at code 0 (`count_linearity`, `count_code0`), the packet against the
+pixel's charge per count (`charge_match`), and the frame start from INIT over seeds (`frame_*`, `overrange_saturates`).
+`make crossings` runs the blocks' benches at six crossings of the specification's ranges, outside CI.
 
 ## 2. Set-up and use
 
@@ -65,14 +67,17 @@ Two commands do all the work:
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the pixel at typical from INIT over a current sweep at code 27 and prints rate and counts per pC against the ideal |
-| `make test` | runs the measurement scripts' tests, then `signoff run signoff/pixel.toml` on every row and prints the open rows |
+| `make sim` | draws the core, then runs the pixel at typical from INIT over a current sweep at code 27 and prints rate and counts per pC against the ideal |
+| `make test` | runs the measurement scripts' tests, draws the core (`make layout`), then `signoff run` on `signoff/core.toml` (DRC, LVS, extraction, cap_match) and on `signoff/pixel.toml` (every row), and prints the open rows |
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest) in `build/venv` and calls `make test`. `make
-packet-path` runs the packet's cross-check against the charge through its switches once at tt.
+`.ci/run` installs the Python packages (numpy, scipy, pytest) in `build/venv`, checks the tools, and calls `make
+test`. Recorded runs outside CI: `make crossings` (block benches at the crossings of the ranges), `make packet-path`
+(the packet against the charge through its switches, tt), `make packet-still` (the cycle's mean against the chopper
+held still, DR-2), `make noise-share` (the chopper switches' noise share, schematic), `make frame-dark` (30 dark
+seeds, several CPU-hours), `make frame-code63`, `make area`.
 
-The project needs `signoff`, the sign-off command of this workplace, on PATH, with ngspice 45 and the IHP SG13G2 PDK
-under `$PDK_ROOT`. `signoff run` judges every row of `signoff/pixel.limits.toml`; only its last line SIGNOFF PASS means
+The project needs `signoff`, the sign-off command of this workplace, on PATH, with ngspice 45, KLayout's Python module
+in `$PYTHON_EXE`, Magic and Netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` judges every row of `signoff/pixel.limits.toml`; only its last line SIGNOFF PASS means
 the pixel is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 ## 3. Repository
@@ -81,9 +86,10 @@ the pixel is signed off. SIGNOFF OPEN means that every failing item stands in `s
 |---|---|
 | `cells/` | one hand-written SPICE block a file |
 | `benches/` | one ngspice deck a row, named by the figure's prefix |
-| `signoff/` | configuration, the copy of the locked limits, the pending list |
+| `layout/` | the core's klayout.db script and its plot |
+| `signoff/` | configurations (pixel, core, crossings), the copy of the locked limits, the pending list |
 | `measure/` | Python measurement scripts and their tests |
-| `doc/` | the design review's table; the datasheet and plots come later |
+| `doc/` | the design review's table, the core's layout plot; the datasheet comes later |
 | `notes/` | design failures, cause and fix |
 | `tests/cases/` | test inputs written by the project |
 | `tests/faults/` | planted faults, each a patch applied to a copy |
