@@ -9,9 +9,9 @@ The plan of the Algip pixel was reviewed before any circuit was drawn, in three 
 only the specification and the plan. Each finding below holds a failing case worked by hand (DR-2 also by an ngspice
 operating point on the kit's models), the fix that the plan now carries, and the test or run that covers it. The
 result column gives the present state of that test, with the run that made it; "not yet covered" names the step of
-the order of work (1 first cut, 2 corners and layout, 3 logic, model and datasheet) that will cover it. Every figure
-is from the schematic, by ``signoff sim signoff/pixel.toml BENCH`` at the corners named, on the netlists of this
-revision.
+the order of work (1 first cut, 2 corners and layout, 3 logic, model and datasheet) that will cover it. Figures are
+from ``signoff sim signoff/pixel.toml BENCH`` at the corners named; from the corners work on, the core is the drawn
+core's extraction unless a figure says schematic.
 
 Severity follows the review: critical (the pixel does not work), high (a row of the specification is missed or
 judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
@@ -33,23 +33,29 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        20 ns after S_R opens; no new trigger during INIT; comparator output clamped low in INIT.
      - Oneshot bench, five corners: no PULSE in the frame-start dump, re-firing with COMP held high at 2.54 MHz or
        more. Comparator bench, five corners: COMP stays below 0.2 mV during INIT, and its current in INIT (0.26 to
-       1.12 uA) is below its running bias. Frame-start bench over 30 seeds and the over-range sweep: not yet
-       covered (step 2).
+       1.12 uA) is below its running bias. Rows ``frame_first``, ``frame_pair``, ``frame_init_pulses``, ``frame_vint`` (30 seeds at tt and
+       ss_cold, 10 nA, code 27) and ``frame_dark_*`` (3 seeds, 50 pA, code 0), drawn core: no pulse in INIT and
+       first period at least 0.5 T0 in every run made; the dark pair misses 2 T0 by 8 to 13 % at tt (open, listed;
+       note on the frame start's first period). Over-range sweep at tt (``overrange_saturates``): 1.30, 2.57, 2.90,
+       2.90, 2.90 MHz at 5 to 40 nA (schematic run). 30 dark seeds and the code-63 run: not run (listed).
    * - 2
      - An offset stored on a floating node is discharged by gate tunnelling (7 to 182 pA into an 8/2 um gate), and
        V(IN) follows it into every packet.
      - critical
      - No floating storage node: the OTA is chopped once per packet, so C x Vos alternates in sign; input-pair gate
        area on IN at most 10 um2.
-     - Packet bench prints both dumps of a chopper cycle; the 10 ms frame at ff_hot: not yet covered (step 2).
+     - Packet bench prints both dumps of a chopper cycle and their mean; ``make packet-still`` holds the
+       chopper (two schematic seeds at tt: held 11.82 and 12.15 fC against cycle means 12.00 and 12.49 fC, the
+       difference not yet split between Vos and the toggles' own charge). The 10 ms frame: not written or run
+       (listed).
    * - 3
      - The OTA must deliver I (1 + C_L / Cint), so V(IN) sits e below VREF and the packet grows to C (Vth + e); with a
        150 fF load e reached 1.8 to 3 mV at 10 nA.
      - high
      - No load added to VINT; gm / (1 + C_L / Cint) at least 15 uS at ss_cold; the term kept in the count budget.
      - Count bench, five corners: the pair mean of V(IN) - VREF at PHI_D's fall is -0.78 mV at 10 nA at tt and ff_hot,
-       -0.22 mV at ss_cold, and the error after calibration 0.14 to 0.31 %. The 1 and 5 nA points: not yet
-       covered (step 2).
+       -0.22 mV at ss_cold, and the error after calibration 0.14 to 0.31 %. Row ``count_linearity`` (0.5 to 10 nA, tt and ss_cold): 0.85 % (tt) and 0.81 % (ss_cold) on the
+       drawn core before the one-shot's rework (``signoff sim`` count_track); pair means -0.46 to -0.87 mV at tt.
    * - 4
      - Six transmission gates in series at 1.08 V put the middle taps in the dead band: 3 to 15 MOhm, plate A left
        short of VTH between dumps.
@@ -57,7 +63,8 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - Two-level 8 x 8 select, single NMOS or PMOS switches outside the dead band, R_out at most 250 kOhm with the
        PHI_P gate pair; t_P,min at least 7 R_out C_A.
      - dac6 block bench, all 64 codes with the gate pair, five corners: R_out at most 194.7 kOhm (ss_cold, code 17).
-       The row and the count at code 0 and 5 nA at ss_cold: not yet covered (step 2).
+       Row ``dac_rout`` at five corners; row ``count_code0`` (code 0, 5 nA on top, ss_cold): 0.27 % on the
+       schematic, 0.85 % at tt on the drawn core (``signoff sim`` count).
    * - 5
      - With S_R open IN and VINT have no DC path, so .op rails the OTA and .noise reads a railed amplifier.
      - high
@@ -76,25 +83,28 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - A packet bench with ideal phases and no detector settles faster and reads 2 to 5 % high.
      - medium-high
      - Packet bench with bias_ref, dac6, the core and the one-shot, detector and pad on IN.
-     - Packet bench built so; its charge against the pixel's charge per count: not yet covered (step 2).
+     - Row ``charge_match`` (command bench: the packet deck at code 27 against the count deck's inverse
+       slope): 0.12 % at tt on the schematic; in CI at tt only, the other four corners listed.
    * - 8
      - rhigh's spread and tempco move the bias 0.68x to 1.8x and every timing with it.
      - medium
      - Dump 60 to 170 ns, settling within the shortest PHI_D, highest rate at least 2 MHz, all over the spread.
      - Oneshot bench, five corners: dump 62 to 121 ns (106 ns at tt), highest rate 2.54 MHz or more. bias_ref
-       bench: the bias current spreads 0.59x to 2.29x, wider than planned (see the notes). The row: not yet covered
-       (step 2).
+       bench: the bias current spreads 0.59x to 2.29x, wider than planned (see the notes). Rows ``dump_min``, ``dump_max``, ``rate_max``, ``tpmin``: after the one-shot's rework (timers on a
+       cap_cmim tripping at a rhigh drop) dump 76.8 to 136.4 ns, rate at least 2.35 MHz, t_P,min at least 107 ns at
+       five corners, and 75.6 to 139.7 ns at six crossings (``make crossings``; note on the one-shot at the crossings).
    * - 9
      - A 100 us ramp at 1.32 V reaches 1.08 V 18 us before its end; a plain beta multiplier moves 10 to 20 % per volt.
      - medium
      - Cascoded beta multiplier, current within 1 % from 1.08 to 1.32 V.
-     - bias_ref bench, five corners: the current moves 0.62 to 0.72 % from 1.08 to 1.32 V. Startup row: at most
-       8.9 us (ss_cold, 1 us ramp) over both ramps at five corners.
+     - bias_ref bench, five corners: the current moves 0.62 to 0.72 % from 1.08 to 1.32 V. Row ``iref_supply``; ``startup`` at most
+       8.9 us (ss_cold, 1 us ramp); ``startup_zero`` (lines released from the zero state) 0.13 to 4.3 us. Crossing
+       ss_hot_bcs: 1.32 % supply change (listed). Planted start-up fault caught at tt, ss_cold and ss_hot.
    * - 10
      - The first area budget summed to more than the pitch.
      - medium
      - Core at most 850 um2 with the capacitors over the devices, counter from the flow, reserve at least 300 um2.
-     - Not yet covered: the core's box (step 2) and the counter's area (step 3).
+     - The layout script prints the core's box, 847.9 um2; ``make area`` adds it; the counter's area: step 3.
    * - 11
      - INIT rising inside a dump overlaps PHI_P with PHI_A and PHI_D; a clock mux gives flops an extra edge; no clear
        at power-up.
@@ -114,7 +124,8 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        margin and raises the noise.
      - high
      - PMOS switches with their n-well on VREF, W/L at least 8; the same check on S_R and the Creset switches.
-     - R_on of every such switch by operating point: not yet covered (step 2). Loop and noise benches run with
+     - Rows ``chopper_ron`` and ``switch_ron`` (operating point, node voltages only): at most 2.75 and
+       5.49 kOhm (ss_cold). Loop and noise benches run with
        these switches in place.
    * - 14
      - Each chopper toggle moves VINT by about 2 NG Vos, so successive periods alternate.
@@ -122,7 +133,7 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - Rates over an even number of periods from a known chopper state; pair means; frame start judged on two
        periods.
      - Count bench counts two periods, a chopper pair, and prints the state it starts from (state 1 at every
-       current and corner). The frame-start criterion: not yet covered (step 2).
+       current and corner). The frame-start rows judge the first period and the pair (DR-1).
    * - 15
      - The chopper switches run in triode, so a blanket saturation guard fails a sound circuit; benches saw one
        chopper state.
@@ -139,8 +150,8 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - Separate VOUT and VINT pins on ctia and core, joined in the pixel; noise, loop and packet instantiate core;
        the packet found at the pins.
      - Noise, loop and packet instantiate ``core``. ``make packet-path`` at tt: the pin-level packet (12.294 fC)
-       is 0.26 % above the channel charge through the B-to-IN switch and the IN-side chopper switches. The
-       extracted runs: not yet covered (step 2).
+       is 0.26 % above the channel charge through the B-to-IN switch and the IN-side chopper switches. Noise, loop
+       and packet run on the drawn core's extraction in every sign-off run.
    * - 17
      - The counter was missing from the whole-pixel runs and from power.
      - medium
@@ -150,8 +161,8 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - With S_R closed the loop is faster (about 1.8 times the crossover), and the loop bench left INIT out.
      - high
      - INIT with S_R closed and the detector connected is one of the loop bench's states.
-     - Loop bench: INIT is the worst state at every corner, 62.2 deg (ff_hot) to 70.2 deg. The transient check in
-       INIT (a step on IN with INIT high): not yet run.
+     - Loop bench on the drawn core: INIT is the worst state, 63.9 deg (ff_cold) to 71.7 deg, after the
+       folding sources went to six units (52.9 deg at 4.5 units); the INIT step check agrees within 2.5 deg.
    * - 19
      - The kit's standard-cell CDL uses M-lines that ngspice cannot load.
      - high
@@ -162,7 +173,8 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - high
      - The toggle and the INIT release moved into the one-shot; core takes CHP and CHN as inputs.
      - ``ctia`` and ``core`` hold no state; noise and loop set the chopper state with DC sources and print it with
-       the guard's node voltages. On the extracted core: step 2.
+       the guard's node voltages. On the drawn core the guards read labelled nets; the saturation guard estimates vdsat from node
+       voltages (open at ss_cold and ff_hot, listed).
    * - 21
      - A committed counter netlist goes stale against its RTL.
      - medium
