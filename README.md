@@ -38,13 +38,13 @@ same netlists, as named. Open rows are listed in `signoff/pending`.
 
 | row | limit | figure, worst corner | bench | state |
 |---|---|---|---|---|
-| count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | RESULT_COUNT | `count`, five corners | RESULT_COUNT_STATE |
-| ENC estimate with the detector load | <= 800 e- rms | 429 e- at ss_hot (386 e- at tt), `signoff sim` noise at five corners | `noise` | met, extracted core |
+| count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | 1.13 % at ss_cold (0.82 % at tt), CI | `count`, five corners | met, extracted core; stretch missed at ss_cold |
+| ENC estimate with the detector load | <= 800 e- rms | 435 e- worst (386 e- at tt), CI | `noise` | met, extracted core |
 | stretch: ENC estimate at typical | <= 400 e- rms | 386 e- at tt | `noise`, tt | met, extracted core |
-| CTIA phase margin with the detector load | >= 55 deg | 63.9 deg at ff_cold (INIT state), `signoff sim` loop at five corners | `loop` | met, extracted core |
+| CTIA phase margin with the detector load | >= 55 deg | 63.8 deg worst (INIT state), CI | `loop`, five corners | met, extracted core |
 | reference start-up, 1 us and 100 us ramps | <= 20 us | 8.9 us at ss_cold (1 us ramp) | `startup`, five corners | met |
-| pixel power at 1 nA, DAC string included | <= 12 uW | 9.21 uW at tt, counter not included, `signoff sim` power at tt | `power`, tt | met, counter open |
-| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | RESULT_SIGMA | `packet`, 30 seeds a corner | RESULT_SIGMA_STATE |
+| pixel power at 1 nA, DAC string included | <= 12 uW | 9.21 uW at tt, counter not included, CI | `power`, tt | met, counter open |
+| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 4.58 % at ss_cold (28 of 30 seeds), 3.04 % at tt, 2.84 % at ff_hot, CI | `packet`, 30 seeds a corner | open: over the limit at tt, ss_cold and ss_hot since the one-shot's rework; 2 seeds give no packet |
 | model against transistors, counts per pC | <= 3 % | not built | `model` | open |
 | counter function, flow slack and DRC | 0 failures, >= 0 ns, 0 | not built | `counter`, `flow` | open |
 
