@@ -84,7 +84,8 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - medium-high
      - Packet bench with bias_ref, dac6, the core and the one-shot, detector and pad on IN.
      - Row ``charge_match`` (command bench: the packet deck at code 27 against the count deck's inverse
-       slope): 0.12 % at tt on the schematic; in CI at tt only, the other four corners listed.
+       slope): 0.12 % at tt on the schematic before the one-shot's rework; 0.71 % at tt in the CI run of this revision on the
+       drawn core (open, listed); in CI at tt only, the other four corners listed.
    * - 8
      - rhigh's spread and tempco move the bias 0.68x to 1.8x and every timing with it.
      - medium
