@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
-props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+props = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 view = lay.LayoutView()
 view.load_layout(gds)
 view.load_layer_props(props)

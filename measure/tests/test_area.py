@@ -65,12 +65,12 @@ CORE = CASES / "core_log"
 
 
 def test_core_box_read_from_the_layout_log():
-    assert area.core_box(CORE / "good.log") == pytest.approx(846.1)
+    assert area.core_box(CORE / "good.txt") == pytest.approx(846.1)
 
 
 def test_core_box_garbled_or_missing_fails(tmp_path):
     with pytest.raises(area.NetlistError):
-        area.core_box(CORE / "garbled.log")
+        area.core_box(CORE / "garbled.txt")
     with pytest.raises(area.NetlistError):
         area.core_box(tmp_path / "none.log")
 
@@ -78,7 +78,7 @@ def test_core_box_garbled_or_missing_fails(tmp_path):
 def test_core_box_counts_in_the_total(tmp_path):
     counter = tmp_path / "counter"
     counter.write_text("50\n")
-    args = ["--cells", str(CASES / "one_device"), "--counter", str(counter), "--core-log", str(CORE / "good.log"), "one"]
+    args = ["--cells", str(CASES / "one_device"), "--counter", str(counter), "--core-log", str(CORE / "good.txt"), "one"]
     # 9.472 + 846.1 + 50 = 905.6
     assert area.main(["--budget", "906"] + args) == 0
     assert area.main(["--budget", "905"] + args) == 1
