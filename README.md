@@ -39,8 +39,8 @@ same netlists, as named. Open rows are listed in `signoff/pending`.
 | row | limit | figure, worst corner | bench | state |
 |---|---|---|---|---|
 | count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | 1.13 % at ss_cold (0.82 % at tt), CI | `count`, five corners | met, extracted core; stretch missed at ss_cold |
-| ENC estimate with the detector load | <= 800 e- rms | 435 e- worst (386 e- at tt), CI | `noise` | met, extracted core |
-| stretch: ENC estimate at typical | <= 400 e- rms | 386 e- at tt | `noise`, tt | met, extracted core |
+| ENC estimate with the detector load | <= 800 e- rms | 435 e- worst (392 e- at tt), CI | `noise` | met, extracted core |
+| stretch: ENC estimate at typical | <= 400 e- rms | 392 e- at tt, CI | `noise`, tt | met, extracted core |
 | CTIA phase margin with the detector load | >= 55 deg | 63.8 deg worst of tt, ss_cold and ff_hot (INIT state), CI; at ss_hot and ff_cold the step check's transient stopped at its start, so no value | `loop`, five corners | open: bench to mend, listed |
 | reference start-up, 1 us and 100 us ramps | <= 20 us | 8.9 us at ss_cold (1 us ramp) | `startup`, five corners | met |
 | pixel power at 1 nA, DAC string included | <= 12 uW | 9.21 uW at tt, counter not included, CI | `power`, tt | met, counter open |
