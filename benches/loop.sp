@@ -64,7 +64,8 @@ Cdet   in     0      150f
 Cpad   in     0      15f
 Idet   in     0      0
 Lfb    vint   lx     1Meg
-Vset   lx     in     0
+Rfb    lx     ly     1e-3
+Vset   ly     in     0
 Vstep  stp    0      pwl(0 0 100n 0 101n 1)
 Cstep  stp    in     1f
 
@@ -267,6 +268,10 @@ else
   alter vchns dc=$vddv
 end
 alter vset dc=0
+* S_R closes the loop in INIT, so the DC path's 1 MH inductor only closes a second loop through
+* S_R; with it in place this transient stopped in its first femtoseconds ("timestep too small" on
+* VREF) at ss_hot and ff_cold. The path is opened by its 1 GOhm resistor for this step alone.
+alter rfb = 1e9
 tran 0.1n 600n 0 0.1n
 * a meas that cannot run keeps the value set here
 let ipre = 1e99
