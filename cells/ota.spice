@@ -21,8 +21,8 @@ XSi4  G2   CHN  INP  INP  sg13_lv_pmos w=3u   l=0.13u
 * weak inversion, gate area 3 um2 each (<= 10 um2 on IN, DR-2)
 XM1   X1   G1   T    VSS  sg13_lv_nmos w=6u   l=0.5u ng=2
 XM2   X2   G2   T    VSS  sg13_lv_nmos w=6u   l=0.5u ng=2
-* tail: 6 VBN units, for 25 uS of pair gm at ss_cold, where Iu is lowest (DR-3)
-XMt   T    VBN  VSS  VSS  sg13_lv_nmos w=6u   l=2u   ng=6
+* tail: 6 VBN units of width (drawn as four fingers), for 25 uS of pair gm at ss_cold, where Iu is lowest (DR-3)
+XMt   T    VBN  VSS  VSS  sg13_lv_nmos w=6u   l=2u   ng=4
 
 * ==============================================================================
 * Folding sources
@@ -53,9 +53,25 @@ XMc2  OUT  GP   F2   VDD  sg13_lv_pmos w=1u   l=1u
 * NMOS cascodes, matched to XMga: sources held at Iu x XRg
 XMnc1 D1   GN   N1   VSS  sg13_lv_nmos w=4u   l=1u
 XMnc2 OUT  GN   N2   VSS  sg13_lv_nmos w=4u   l=1u
-* mirror: short, for a mirror pole well above the INIT crossover (DR-18)
-XMn1  N1   D1   VSS  VSS  sg13_lv_nmos w=0.6u l=1u
-XMn2  N2   D1   VSS  VSS  sg13_lv_nmos w=0.6u l=1u
+* mirror: short, for a mirror pole well above the INIT crossover (DR-18). Its 0.6 um2 devices
+* sit outside the input and output choppers: their mismatch was 2.8 mV of unchopped input
+* offset over 30 seeds at tt (follower operating point, mean of the two chopper states), which
+* enters every packet as Creset x Vos and took the packet spread to 3.1 % on the drawn core
+* (packet bench, 30 seeds, tt; note on the packet spread)
+XMn1  M1   D1   VSS  VSS  sg13_lv_nmos w=0.6u l=1u
+XMn2  M2   D1   VSS  VSS  sg13_lv_nmos w=0.6u l=1u
+
+* ==============================================================================
+* Mirror chopper: swaps the mirror's two devices between its diode and output sides
+* ==============================================================================
+* toggled with the other two, so the mirror's offset alternates with the packets and
+* cancels in the count as the pair's does: 0.24 mV of unchopped offset left (same run).
+* Minimum NMOS at the cascodes' sources, near VSS: full overdrive, R_on a few kOhm
+* under the cascodes' 1/gm; state 0 (CHN high): XMn1 on the diode side
+XSm1  M1   CHN  N1   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XSm2  M2   CHN  N2   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XSm3  M1   CHP  N2   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XSm4  M2   CHP  N1   VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * ==============================================================================
 * Cascode gate levels

@@ -67,14 +67,20 @@ def net_of(prefix, name):
 ROWS = [
     # The order in each row is the one of fewest tracks found for this netlist, within the matching: the
     # OTA's blocks as drawn, each well's devices together, every device within reach of a tap (LU.a, LU.b)
-    # row 0, NMOS: the OTA's tail with its cascode-gate leg, the comparator's current sinks
+    # row 0, NMOS: the OTA's tail (four 1.5 um fingers, for the mirror chopper's room) with its cascode-gate
+    # leg, the comparator's current sinks, the mirror chopper
     [dev(K, "XMt", "nmos", 1, 2, 1, "TAIL", "VBN", "VSS", "VSS"),
-     dev(O, "XMt", "nmos", 6, 2, 6, "T", "VBN", "VSS", "VSS"),
+     dev(O, "XMt", "nmos", 6, 2, 4, "T", "VBN", "VSS", "VSS"),
      dev(K, "XM6a", "nmos", 1, 2, 1, "S6a", "VBN", "S6", "VSS"),
      dev(K, "XM6", "nmos", 1, 2, 1, "Y", "VBN", "S6a", "VSS"),
      ("tap", "ptap", "VSS"),
      dev(K, "XM9n", "nmos", 1, 2, 1, "O9", "VBN", "VSS", "VSS"),
-     dev(O, "XMg2", "nmos", 1, 2, 1, "GP", "VBN", "VSS", "VSS")],
+     dev(O, "XMg2", "nmos", 1, 2, 1, "GP", "VBN", "VSS", "VSS"),
+     # the mirror chopper, under the mirror's right half: its four nets meet the mirror in one channel
+     dev(O, "XSm1", "nmos", 0.3, 0.13, 1, "M1", "CHN", "N1", "VSS"),
+     dev(O, "XSm4", "nmos", 0.3, 0.13, 1, "M2", "CHP", "N1", "VSS"),
+     dev(O, "XSm3", "nmos", 0.3, 0.13, 1, "M1", "CHP", "N2", "VSS"),
+     dev(O, "XSm2", "nmos", 0.3, 0.13, 1, "M2", "CHN", "N2", "VSS")],
     # row 1, NMOS: cascodes, mirror and the ABBA input pair mirrored about its axis; switches and inverters
     [dev(C, "XIan", "nmos", 0.3, 0.13, 1, "PHI_AB", "PHI_A", "VSS", "VSS"),
      dev(C, "XIpn", "nmos", 0.3, 0.13, 1, "PHI_PB", "PHI_P", "VSS", "VSS"),
@@ -88,12 +94,12 @@ ROWS = [
      ("tap", "ptap", "VSS"),
      dev(O, "XMga", "nmos", 3.2, 1, 1, "GN", "GN", "GS", "VSS"),
      dev(O, "XMnc1", "nmos", 4, 1, 1, "D1", "GN", "N1", "VSS"),
-     dev(O, "XMn1", "nmos", 0.6, 1, 1, "N1", "D1", "VSS", "VSS"),
+     dev(O, "XMn1", "nmos", 0.6, 1, 1, "M1", "D1", "VSS", "VSS"),
      dev(O, "XM1a", "nmos", 3, 0.5, 1, "X1", "G1", "T", "VSS"),
      dev(O, "XM2a", "nmos", 3, 0.5, 1, "X2", "G2", "T", "VSS"),
      dev(O, "XM2b", "nmos", 3, 0.5, 1, "X2", "G2", "T", "VSS"),
      dev(O, "XM1b", "nmos", 3, 0.5, 1, "X1", "G1", "T", "VSS"),
-     dev(O, "XMn2", "nmos", 0.6, 1, 1, "N2", "D1", "VSS", "VSS"),
+     dev(O, "XMn2", "nmos", 0.6, 1, 1, "M2", "D1", "VSS", "VSS"),
      dev(O, "XMnc2", "nmos", 4, 1, 1, "OUT", "GN", "N2", "VSS"),
      dev(K, "XM9", "nmos", 0.3, 0.13, 1, "COMP", "Y", "O9", "VSS")],
     # row 2, PMOS on VDD: folding sources side by side and mirrored, output chopper, cascodes, gate legs
@@ -543,7 +549,8 @@ def main():
         core.box("Metal3", x - 0.1, top_y - 0.9, x + 0.1, top_y)
         core.label("Metal3", name, x, top_y - 0.45)
     box = core.top.dbbox()
-    print(f"core.box_um2 = {box.width() * box.height():.1f}  ({box.width():.2f} x {box.height():.2f} um)")
+    print(f"core.box_um2 = {box.width() * box.height():.1f}")
+    print(f"core.box_um = {box.width():.2f} x {box.height():.2f}")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     core.ly.write(out)
 
