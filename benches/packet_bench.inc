@@ -136,11 +136,30 @@ set packet_ok = 1
 alter rdrv = 1e-3
 alter rhold = 1e-3
 alter @vinit[pwl] = [ 0 0 1 0 ]
-ac lin 1 1meg 1meg
-let cint = abs(imag(i(vhold)))/(2*pi*1e6)
-let cint_ff = real(cint)*1e15
-set cint_s = "$&cint_ff"
-destroy
+* The .ac's operating point holds the OTA's output at VINT's drive with its inputs equal, and
+* with the mirror chopper it failed to converge in 9 of 60 seeds at ss_cold and ss_hot at 0.50 V;
+* each of those converged at 0.45 V, with Cint within the other seeds' 61.0 to 61.8 fF. So the
+* drive steps through four levels until one converges; if none does, the run gives no packet.
+set cint_s = 0
+foreach vd 0.50 0.45 0.55 0.40
+  if $cint_s = 0
+    alter vdrv dc=$vd
+    ac lin 1 1meg 1meg
+    * a failed .ac leaves no i(vhold): the second let fails and cint_ff stays 0
+    let cint_ff = 0
+    let cint_ff = real(abs(imag(i(vhold))))/(2*pi*1e6)*1e15
+    set cint_s = "$&cint_ff"
+    if $cint_s > 0
+      echo "Cint by .ac with VINT held at $vd V"
+      destroy
+    end
+  end
+end
+if $cint_s = 0
+  echo "packet: no operating point for the Cint .ac at any drive level"
+  set packet_ok = 0
+  set cint_s = 50
+end
 alter rdrv = 1e12
 alter rhold = 1e12
 alter @vinit[pwl] = [ 0 $vdd_s $tinit_s $vdd_s $tinit_e_s 0 ]

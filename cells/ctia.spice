@@ -39,9 +39,12 @@ XSbr  PB   PHI_PB VREF VREF sg13_lv_pmos w=1.5u l=0.13u
 XSar  PA   PHI_AB VREF VREF sg13_lv_pmos w=1.5u l=0.13u
 * B to IN on PHI_D; junction areas given, its leakage lands on IN
 XSbi  PB   PHI_DB IN   VREF sg13_lv_pmos w=1.5u l=0.13u as=0.45p ps=3.6u ad=0.45p pd=3.6u
-* S_R: Cint shorted while INIT is high; same size as the packet switches, its lag in INIT
-* is part of the loop bench's INIT state (62.2 deg worst, loop bench)
-XSr   VINT INITB  IN   VREF sg13_lv_pmos w=1.5u l=0.13u as=0.45p ps=3.6u ad=0.45p pd=3.6u
+* S_R: Cint shorted while INIT is high. W = 1 um, two thirds of the packet switches: its
+* channel and overlap charge, released onto IN at INIT's fall, scale with W and pull VINT
+* down before the frame-start dump: 15.7 mV at 1.5 um, 12.3 mV at 1 um (frame-start bench,
+* tt, 50 pA, code 0, no mismatch, drawn core). R_on 8.3 kOhm at ss_cold (ron bench); its lag in
+* INIT is part of the loop bench's INIT state (67.1 deg at tt, loop bench)
+XSr   VINT INITB  IN   VREF sg13_lv_pmos w=1.0u l=0.13u as=0.3p ps=2.6u ad=0.3p pd=2.6u
 
 * ==============================================================================
 * Local phase complements

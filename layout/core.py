@@ -119,7 +119,7 @@ ROWS = [
      dev(O, "XMp2", "pmos", 6, 1, 3, "X2", "VBP", "VDD", "VDD"),
      dev(O, "XMgp", "pmos", 1, 1, 1, "GP", "GP", "PS", "VDD")],
     # row 3, PMOS on VREF: the input chopper and the charge-packet switches; the comparator's PMOS on VDD
-    [dev(C, "XSr", "pmos", 1.5, 0.13, 1, "VINT", "INITB", "IN", "VREF"),
+    [dev(C, "XSr", "pmos", 1.0, 0.13, 1, "VINT", "INITB", "IN", "VREF"),
      dev(C, "XSatp", "pmos", 1.5, 0.13, 1, "PA", "PHI_PB", "VTH", "VREF"),
      dev(C, "XSbr", "pmos", 1.5, 0.13, 1, "PB", "PHI_PB", "VREF", "VREF"),
      dev(C, "XSar", "pmos", 1.5, 0.13, 1, "PA", "PHI_AB", "VREF", "VREF"),
