@@ -43,7 +43,9 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        V(IN) follows it into every packet.
      - critical
      - No floating storage node: the OTA is chopped once per packet, so C x Vos alternates in sign; input-pair gate
-       area on IN at most 10 um2.
+       area on IN at most 10 um2. The OTA's NMOS mirror, first left outside the choppers, carried 2.8 mV of
+       unchopped offset over 30 seeds and took the packet spread to 3.1 % at tt on the drawn core; a third
+       chopper now swaps its two devices (0.24 mV left; note on the packet spread).
      - Packet bench prints both dumps of a chopper cycle and their mean; ``make packet-still`` holds the
        chopper (two schematic seeds at tt: held 11.82 and 12.15 fC against cycle means 12.00 and 12.49 fC, the
        difference not yet split between Vos and the toggles' own charge). The 10 ms frame: not written or run
@@ -105,7 +107,8 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - The first area budget summed to more than the pitch.
      - medium
      - Core at most 850 um2 with the capacitors over the devices, counter from the flow, reserve at least 300 um2.
-     - The layout script prints the core's box, 847.9 um2; ``make area`` adds it; the counter's area: step 3.
+     - The layout script prints the core's box, 928.0 um2 since the mirror chopper (847.9 before), over the
+       plan's 850 um2 (listed); ``make area`` adds it; the counter's area: step 3.
    * - 11
      - INIT rising inside a dump overlaps PHI_P with PHI_A and PHI_D; a clock mux gives flops an extra edge; no clear
        at power-up.
@@ -143,7 +146,9 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        both chopper states and report the worse.
      - Row ``noise_saturation`` names the signal-path devices: none out of saturation at tt and ss_cold; 6, 4 and 6
        at ss_hot, ff_cold and ff_hot, where the OTA's NMOS cascodes leave saturation over the wide bias spread (open,
-       listed). The input-chopper switches' |Vds| is 0.20 to 0.63 mV (row ``chopper_vds``, five corners). Noise and loop run both chopper states; on the schematic, without mismatch,
+       listed; three recorded attempts in the note on the noise-saturation attempts: at ff_hot the guard's two
+       conditions on the mirror and its cascode add up to VTn >= 4kT/q, which the kit misses by 8.6 mV). The
+       input-chopper switches' |Vds| is 0.20 to 0.63 mV (row ``chopper_vds``, five corners). Noise and loop run both chopper states; on the schematic, without mismatch,
        the two give the same figures.
    * - 16
      - Benches that instantiate ``ctia`` would never see the drawn core, and the loop probe had no place outside it.
@@ -162,8 +167,10 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - With S_R closed the loop is faster (about 1.8 times the crossover), and the loop bench left INIT out.
      - high
      - INIT with S_R closed and the detector connected is one of the loop bench's states.
-     - Loop bench on the drawn core: INIT is the worst state, 63.9 deg (ff_cold) to 71.7 deg, after the
-       folding sources went to six units (52.9 deg at 4.5 units); the INIT step check agrees within 2.5 deg.
+     - Loop bench on the drawn core with the mirror chopper: INIT is the worst state, 63.0 deg (ff_cold) to
+       68.8 deg at the five corners (52.9 deg at 4.5 folding-source units before); the INIT step check agrees
+       within 2.9 deg. Its transient had stopped at its start at ss_hot and ff_cold in the CI run of fa0abb7: the
+       DC path's inductor closed a second loop through S_R; the path is now opened for that step.
    * - 19
      - The kit's standard-cell CDL uses M-lines that ngspice cannot load.
      - high

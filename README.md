@@ -10,7 +10,7 @@ A 10-bit ripple counter with an overflow flag counts the pulses and turns into a
   VDD ---------> bias_ref ---> VBN VBP VCN VCP (every analog block)
   VREF VSPAN CODE[5:0] ---> dac6 ---> VTH
                          +--------------------- core ----------------------+
-  detector (150 fF,      |  ctia: ota with input and output choppers,      |
+  detector (150 fF,      |  ctia: ota with input, output, mirror choppers, |
   I + 50 pA dark) -> IN -|  Cint, Creset/CDS and its switches, S_R    VOUT |--+
                          |                                            VINT |<-+ joined in pixel
                          |  comparator (VINT against VREF) ---------> COMP |
@@ -30,7 +30,7 @@ A 10-bit ripple counter with an overflow flag counts the pulses and turns into a
 ## 1. Results
 
 The table gives each row of the specification with its worst figure over the corners that the row names. The core
-(CTIA and comparator) is drawn (`layout/core.py`, 847.9 um2 against the 850 um2 budget) and every bench that holds it
+(CTIA and comparator) is drawn (`layout/core.py`, 928.0 um2 against the plan's 850 um2 since the OTA's mirror chopper; listed) and every bench that holds it
 simulates its extraction (capacitance only); bias_ref, dac6 and the one-shot are still schematics with wire-load
 estimates between the blocks. Figures marked CI come from the sign-off run of this revision (`signoff run
 signoff/pixel.toml`, run by `make test`); the others from `signoff sim signoff/pixel.toml BENCH --corner ...` on the
@@ -41,10 +41,10 @@ same netlists, as named. Open rows are listed in `signoff/pending`.
 | count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | 1.13 % at ss_cold (0.82 % at tt), CI | `count`, five corners | met, extracted core; stretch missed at ss_cold |
 | ENC estimate with the detector load | <= 800 e- rms | 435 e- worst (392 e- at tt), CI | `noise` | met, extracted core |
 | stretch: ENC estimate at typical | <= 400 e- rms | 392 e- at tt, CI | `noise`, tt | met, extracted core |
-| CTIA phase margin with the detector load | >= 55 deg | 63.8 deg worst of tt, ss_cold and ff_hot (INIT state), CI; at ss_hot and ff_cold the step check's transient stopped at its start, so no value | `loop`, five corners | open: bench to mend, listed |
+| CTIA phase margin with the detector load | >= 55 deg | 63.0 deg at ff_cold (INIT state), 65.4 deg at tt; INIT step checks within 2.9 deg (`signoff sim`, five corners, before CI) | `loop`, five corners | met, extracted core |
 | reference start-up, 1 us and 100 us ramps | <= 20 us | 8.9 us at ss_cold (1 us ramp) | `startup`, five corners | met |
 | pixel power at 1 nA, DAC string included | <= 12 uW | 9.21 uW at tt, counter not included, CI | `power`, tt | met, counter open |
-| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 4.58 % at ss_cold (28 of 30 seeds), 3.04 % at tt, 2.84 % at ff_hot, CI | `packet`, 30 seeds a corner | open: over the limit at tt, ss_cold and ss_hot since the one-shot's rework; 2 seeds give no packet |
+| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 0.80 % at tt (30 seeds), 0.89 % at ss_hot (26 seeds), 2.91 % at ss_cold (24 seeds), `signoff sim` before CI, with the mirror chopper (3.04 to 4.58 % in the CI run before it) | `packet`, 30 seeds a corner | open at ss_cold: some seeds end their dump unsettled, listed |
 | model against transistors, counts per pC | <= 3 % | not built | `model` | open |
 | counter function, flow slack and DRC | 0 failures, >= 0 ns, 0 | not built | `counter`, `flow` | open |
 

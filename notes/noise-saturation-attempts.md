@@ -12,7 +12,7 @@ the same bench circuit on the schematic, which agrees with the extracted core's 
 | before | 0, 392.3 | 6, 382.1 | 0, 434.7 | 0, 361.6 | 6, 413.0 |
 | 1: bias_ref's VCN lower, VCP higher | 0, 390.3 | 8, 379.7 | 6, 431.6 | 0, 360.5 | 6, 410.8 |
 | 2: PMOS cascodes, mirror, NMOS leg | 0, 412.7 | 0, 407.1 | 0, 467.5 | 0, 377.8 | 6, 437.3 |
-| 3: PMOS leg's resistor (kept) | 0, 398.2 | 0, 390.4 | 0, 443.9 | 0, 365.6 | 6, 419.9 |
+| 3: PMOS leg's resistor (met four corners; not merged) | 0, 398.2 | 0, 390.4 | 0, 443.9 | 0, 365.6 | 6, 419.9 |
 
 Crossings, sat_faults (ss_cold_hv, ff_hot_lv, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs, ff_hot_wcs): before 0, 10, 8, 18,
 0, 6; with attempt 3 0, 8, 2, 18, 0, 6.
@@ -49,7 +49,7 @@ every device's share unchanged, so the rise is in the noise's path to VINT (the 
 and mirror nodes is the likely term), not in one device; not separated further. With the mirror back at 0.6 um,
 ss_hot failed (6 faults, XMn1 and XMn2) and tt still gave 408.9 e-.
 
-## Attempt 3: the PMOS leg's resistor alone (kept)
+## Attempt 3: the PMOS leg's resistor alone (met four corners; not merged)
 XRgp 100 um to 112 um: GP 0.02 V lower at tt, the folding sources' margin up by 10 mV at ss_cold and 15 mV at tt.
 Smallest margins at the four corners other than ff_hot: 5.8 mV at ss_hot (XMnc2 at VINT = 0.30 V, 4.0 mV before,
 untouched), 9.5 mV at ss_cold (XMp1, -0.8 mV before), 15.8 mV at ss_hot for XMc2 at VINT = 0.73 V (38 mV before); tt
@@ -57,3 +57,11 @@ and ff_cold at least 21.8 mV. ENC rose by 1 to 2 % (398.2 e- at tt). Checks on t
 signoff/core.toml` passed (847.88 um2); phase margin 70.3 deg at ss_cold and 63.3 deg at ff_cold (loop bench, INIT
 the worst), bias_ref and startup at tt met, power 9.27 uW at tt, count at tt met (0.80 %, code 0 0.82 %). ff_hot
 stays at 6 faults (see above).
+
+## Not merged
+
+Attempt 3 was made on the core before the mirror chopper (note on the packet spread). On the core with the mirror
+chopper the noise bench gives 396.5 e- at tt (its stretch row: at most 400 e-); attempt 3 raised the ENC by 1 to 2 %
+on the earlier core, which would take the stretch row over its limit, and the ff_hot faults stay whatever the sizes.
+So the row stays listed with the three attempts; the next step is the mirror's topology or the guard's reading of
+the mirror's diode-side device, argued above.
