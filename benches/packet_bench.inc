@@ -138,7 +138,7 @@ alter rhold = 1e-3
 alter @vinit[pwl] = [ 0 0 1 0 ]
 * The .ac's operating point holds the OTA's output at VINT's drive with its inputs equal, and
 * with the mirror chopper it failed to converge in 9 of 60 seeds at ss_cold and ss_hot at 0.50 V;
-* each of those converged at 0.45 V, with Cint within the other seeds' 61.0 to 61.8 fF. So the
+* those tried converged at 0.45 or 0.55 V, with Cint within the other seeds' 61.0 to 61.8 fF. So the
 * drive steps through four levels until one converges; if none does, the run gives no packet.
 set cint_s = 0
 foreach vd 0.50 0.45 0.55 0.40
