@@ -56,12 +56,17 @@ XL2p1 L2p   T     VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
 XL2p2 DB    D     L2p   VDD  sg13_lv_pmos w=0.6u l=0.13u
 
 * ==============================================================================
-* Width timer: CW charged while D is high
+* Width timer: CW charged while PHI_A is high
 * ==============================================================================
+* The ramp starts at PHI_A's rise (AB low), not at D's: the phase delays before PHI_D grow
+* as the bias current falls (53 + 21 ns at ss_cold), and a ramp timed from D left PHI_D
+* some 80 ns at ss_cold, or none where mismatch cut the width short, and let D fall before
+* d2 rose (note on the one-shot's phase race). D now outlasts d1's delay by the width,
+* at least twice d2's delay at every corner.
 * two stacked unit-width fingers, the tail's finger: about Iu/8, a fixed fraction of the tail
 XWs   Ws    VBP   VDD   VDD  sg13_lv_pmos w=0.5u l=2u
 XWs2  Ws2   VBP   Ws    VDD  sg13_lv_pmos w=0.5u l=2u
-XWsw  CW    DB    Ws2   VDD  sg13_lv_pmos w=0.3u l=0.13u
+XWsw  CW    AB    Ws2   VDD  sg13_lv_pmos w=0.3u l=0.13u
 XWr   CW    WR    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
 * WR: DB with its fall delayed by an Iu/2-starved inverter, a few ns, so CW is held at VSS
 * until the comparator's common source has settled from its enable step (its kick through
@@ -71,9 +76,9 @@ XWd1p Wd1   DB    Wd1s  VDD  sg13_lv_pmos w=0.3u l=0.13u
 XWd1n Wd1   DB    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
 XWd2n WR    Wd1   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
 XWd2p WR    Wd1   VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
-* a linear cap_cmim, the trip a resistor drop (timer comparator below): dump 103 ns at tt,
-* 76 to 140 ns over the five corners and the six crossings (benches/oneshot.sp)
-XCw   CW    VSS   cap_cmim w=9.2u l=9.2u
+* a linear cap_cmim, the trip a resistor drop (timer comparator below): dump (PHI_A) 103 ns
+* at tt, 63 to 155 ns over the five corners; PHI_D 77 ns at tt, 51 to 111 ns (benches/oneshot.sp)
+XCw   CW    VSS   cap_cmim w=5.1u l=5.1u
 
 * ==============================================================================
 * Phase delays: two starved inverters, tau = C x VDD/2 / I
@@ -134,9 +139,9 @@ XRd1p Rd1   PB    Rd1s  VDD  sg13_lv_pmos w=0.3u l=0.13u
 XRd1n Rd1   PB    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
 XRd2n RR    Rd1   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
 XRd2p RR    Rd1   VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
-* t_P,min 147 ns at tt, 105 to 209 ns over the corners and crossings (at least 82 ns, DR-4),
-* highest rate at least 2.26 MHz (benches/oneshot.sp)
-XCr   CR    VSS   cap_cmim w=10.4u l=10.4u
+* t_P,min 146 ns at tt, 94 to 210 ns over the five corners (at least 82 ns, DR-4),
+* highest rate at least 2.23 MHz (benches/oneshot.sp)
+XCr   CR    VSS   cap_cmim w=6.3u l=6.3u
 
 * ==============================================================================
 * Timer comparator: shared by the two ramps, which never run together
@@ -160,8 +165,10 @@ XKw   Yw    CW    KS    KS   sg13_lv_pmos w=2u l=0.5u
 XKwd  Yw    D     Y     VSS  sg13_lv_nmos w=0.5u l=0.13u
 XKr   Yr    CR    KS    KS   sg13_lv_pmos w=2u l=0.5u
 XKrd  Yr    PP    Y     VSS  sg13_lv_nmos w=0.5u l=0.13u
-* reference side: gate on VSS; half the tail's 1 uA across about 59 kOhm, some 30 mV at tt
-XKR   KS    SR    VSS   rhigh w=0.5u l=20u b=0
+* reference side: gate on VSS; half the tail's 1 uA across about 175 kOhm, near 90 mV at tt:
+* three times the first cut's drop, so the pair's and mirror's offset move the times a third
+* as much (note on the one-shot's phase race)
+XKR   KS    SR    VSS   rhigh w=0.5u l=60u b=0
 XKm   Z     VSS   SR    SR   sg13_lv_pmos w=2u l=0.5u
 XKn1  Y     Y     VSS   VSS  sg13_lv_nmos w=1u l=0.5u
 XKn2  Z     Y     VSS   VSS  sg13_lv_nmos w=1u l=0.5u
