@@ -69,11 +69,14 @@ Bhold  hold_f 0      v={chop_hold}
 * powered-up latch resolves at once, so the bench starts it resolved, with no dump:
 * .ic for the transient, .nodeset for the operating point of the Cint .ac, which .ic
 * does not reach (seeds 10, 12 and 17 of the packet bench at ss_cold failed there). The
-* one-shot's other bistables (the chopper's Q, the frame-start M and FS) get nodesets in
-* their INIT state too: on the drawn core seed 9 at ss_cold failed the .ac's operating
-* point without them.
+* one-shot's other bistables get nodesets too: on the drawn core seed 9 at ss_cold failed
+* the .ac's operating point without them. The .ac runs with INIT low, where the only DC
+* state is a started frame waiting for COMP (M, FS and RDY high, D low): with FS at its
+* INIT state the frame-start dump has no DC solution but a balance point, which seeds 20
+* and 25 at ss_cold did not find after the one-shot's trip moved (all four drive levels).
+* The transient starts in INIT, which clears M and FS whatever the guess.
 .ic v(xos.d)=0
-.nodeset v(xos.d)=0 v(xos.q)=0 v(xos.fs)=0 v(xos.m)=0
+.nodeset v(xos.d)=0 v(xos.q)=0 v(xos.fs)={vdd} v(xos.m)={vdd} v(xos.rdy)={vdd}
 * VOUT joined to VINT, as in the pixel
 Vj     vout   vint   0
 
@@ -136,12 +139,14 @@ set packet_ok = 1
 alter rdrv = 1e-3
 alter rhold = 1e-3
 alter @vinit[pwl] = [ 0 0 1 0 ]
-* The .ac's operating point holds the OTA's output at VINT's drive with its inputs equal, and
-* with the mirror chopper it failed to converge in 9 of 60 seeds at ss_cold and ss_hot at 0.50 V;
-* those tried converged at 0.45 or 0.55 V, with Cint within the other seeds' 61.0 to 61.8 fF. So the
-* drive steps through four levels until one converges; if none does, the run gives no packet.
+* The .ac's operating point holds the OTA's output at VINT's drive with its inputs equal. At
+* 0.50 V, 26 mV above VTH at code 32, some seeds found COMP high and so no DC state (a dump
+* without end), 9 of 60 at ss_cold and ss_hot with the mirror chopper and 3 of 30 at ss_cold
+* after the one-shot's trip moved; 0.55 V keeps COMP low, and those three and seeds 20 and 25
+* converged there at once, with the same packet as at 0.50 V to 5 digits. The drive steps
+* through four levels until one converges; if none does, the run gives no packet.
 set cint_s = 0
-foreach vd 0.50 0.45 0.55 0.40
+foreach vd 0.55 0.60 0.50 0.45
   if $cint_s = 0
     alter vdrv dc=$vd
     ac lin 1 1meg 1meg

@@ -37,7 +37,10 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        ss_cold, 10 nA, code 27) and ``frame_dark_*`` (3 seeds, 50 pA, code 0), drawn core: no pulse in INIT and
        first period at least 0.5 T0 in every run made; the dark pair misses 2 T0 by 8 to 13 % at tt (open, listed;
        note on the frame start's first period). Over-range sweep at tt (``overrange_saturates``): 1.30, 2.57, 2.90,
-       2.90, 2.90 MHz at 5 to 40 nA (schematic run). 30 dark seeds and the code-63 run: not run (listed).
+       2.90, 2.90 MHz at 5 to 40 nA (schematic run). 30 dark seeds and the code-63 run: not run (listed). In a CI
+       run, seed 4 at ss_cold gave no value: the one-shot had cut its dump shorter than its phase delays, and PULSE
+       rose in the frame-start dump (note on the one-shot's phase race); after the fix, seeds 1 to 5 at ss_cold
+       (10 nA, code 27) give a first period of 0.90 to 1.24 T0 and no pulse in INIT (``signoff sim``).
    * - 2
      - An offset stored on a floating node is discharged by gate tunnelling (7 to 182 pA into an 8/2 um gate), and
        V(IN) follows it into every packet.
@@ -96,6 +99,10 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        bench: the bias current spreads 0.59x to 2.29x, wider than planned (see the notes). Rows ``dump_min``, ``dump_max``, ``rate_max``, ``tpmin``: after the one-shot's rework (timers on a
        cap_cmim tripping at a rhigh drop) dump 76.8 to 136.4 ns, rate at least 2.35 MHz, t_P,min at least 107 ns at
        five corners, and 75.6 to 139.7 ns at six crossings (``make crossings``; note on the one-shot at the crossings).
+       After the width ramp moved to PHI_A's rise and the trip to three times the drop (note on the one-shot's phase
+       race; a seed at ss_cold had cut its dump shorter than the phase delays): dump 63.2 to 154.7 ns, PHI_D 51.3 to
+       110.8 ns, rate at least 2.23 MHz, t_P,min at least 94.2 ns at the five corners (oneshot bench, ``signoff sim``);
+       the crossings were not rerun after that change.
    * - 9
      - A 100 us ramp at 1.32 V reaches 1.08 V 18 us before its end; a plain beta multiplier moves 10 to 20 % per volt.
      - medium
