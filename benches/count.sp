@@ -45,6 +45,8 @@ Vin2   in2    0      0.70
 .nodeset v(xpix.xos.d)=0
 
 .csparam itop_p = {itop}
+* the DAC's threshold by hand (the DAC bench's 64 mV at code 0 and 5 mV an LSB), for the run's length
+.csparam vth_hand = {0.064 + 0.005*code}
 .save v(pulse) v(in) v(vref) v(vdd) v(xpix.vth) v(xpix.phi_p) v(xpix.phi_d) v(xpix.chp) i(vin2)
 
 .control
@@ -65,8 +67,10 @@ set k = 0
 foreach ival 5e-10 2e-9 $itop_s
   alterparam idet = $ival
   reset
-  * a period of 60 fF x 0.21 V, longer than any corner's, so pulse 5 always comes
-  let tper = 60e-15*0.21/($ival + 50e-12)
+  * a period of 60 fF x 0.21 V at code 27, scaled to the code's threshold: 2.6 % longer
+  * than the longest corner's, so pulse 5 always comes; at code 0 the run is a third as
+  * long as at 0.21 V, which took 29.8 of the bench's 30 minutes at ss_cold
+  let tper = 60e-15*0.21*(vth_hand/0.199)/($ival + 50e-12)
   let tstop = 2.4e-6 + 5.5*tper
   tran 2n $&tstop
   let vh = v(vdd)[length(v(vdd))-1]/2

@@ -37,10 +37,13 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        ss_cold, 10 nA, code 27) and ``frame_dark_*`` (3 seeds, 50 pA, code 0), drawn core: no pulse in INIT and
        first period at least 0.5 T0 in every run made; the dark pair misses 2 T0 by 8 to 13 % at tt (open, listed;
        note on the frame start's first period). Over-range sweep at tt (``overrange_saturates``): 1.30, 2.57, 2.90,
-       2.90, 2.90 MHz at 5 to 40 nA (schematic run). 30 dark seeds and the code-63 run: not run (listed). In a CI
+       2.90, 2.90 MHz at 5 to 40 nA (schematic run). 30 dark seeds: not run (listed). In a CI
        run, seed 4 at ss_cold gave no value: the one-shot had cut its dump shorter than its phase delays, and PULSE
        rose in the frame-start dump (note on the one-shot's phase race); after the fix, seeds 1 to 5 at ss_cold
-       (10 nA, code 27) give a first period of 0.90 to 1.24 T0 and no pulse in INIT (``signoff sim``).
+       (10 nA, code 27) give a first period of 0.90 to 1.24 T0 and no pulse in INIT (``signoff sim``), and all 30
+       seeds at ss_cold 0.69 to 1.33 T0 with no pulse in INIT, pair error over 5 % in 7 (up to 7.9 %), VINT 50.9 to
+       79.0 mV above VREF (``make frame-code63``'s first step). Its code-63 run on the worst of them (seed 17):
+       first period 0.87 T0, pair error 0.95 %, no pulse in INIT, VINT 84.8 mV above VREF (listed).
    * - 2
      - An offset stored on a floating node is discharged by gate tunnelling (7 to 182 pA into an 8/2 um gate), and
        V(IN) follows it into every packet.
