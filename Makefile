@@ -9,7 +9,7 @@ PITCH_UM2   := 3025
 RESERVE_UM2 := 300
 
 .PHONY: sim test pytest build layout signoff area crossings packet-path packet-still \
-        noise-share frame-dark frame-code63 clean
+        noise-share frame-dark frame-code63 frame-10ms clean
 
 # pixel at typical from INIT, current sweep at code 27
 sim: build
@@ -64,6 +64,13 @@ frame-dark: build
 	$(SIGNOFF) sim $(CONFIG) frame_start --corner tt,ss_cold --samples 30 \
 	    --at idet=50p --at code=0 --out build/frame-dark > build/frame-dark.log 2>&1; \
 	    status=$$?; cat build/frame-dark.log; exit $$status
+
+# the chopped packet over a 10 ms frame at ff_hot, 50 pA, code 0 (DR-2); hours of CPU, result recorded
+frame-10ms: build
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) frame_10ms --corner ff_hot --at idet=50p --at code=0 \
+	    --out build/frame-10ms > build/frame-10ms.log 2>&1; \
+	    status=$$?; cat build/frame-10ms.log; exit $$status
 
 # code 63 at ss_cold on the seed with the largest pair error at 10 nA, code 27 (DR-14):
 # the worst seed's own deck, rerun with only the code changed

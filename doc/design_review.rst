@@ -54,8 +54,9 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        chopper now swaps its two devices (0.24 mV left; note on the packet spread).
      - Packet bench prints both dumps of a chopper cycle and their mean; ``make packet-still`` holds the
        chopper (two schematic seeds at tt: held 11.82 and 12.15 fC against cycle means 12.00 and 12.49 fC, the
-       difference not yet split between Vos and the toggles' own charge). The 10 ms frame: not written or run
-       (listed).
+       difference not yet split between Vos and the toggles' own charge). The 10 ms frame (``make frame-10ms``)
+       times each chopper cycle, two counts at a constant current, against the first: written, not run (about
+       3.5 CPU-hours); a 0.4 ms trial at ff_hot held its 6 cycles within 0.0014 % of the first (listed).
    * - 3
      - The OTA must deliver I (1 + C_L / Cint), so V(IN) sits e below VREF and the packet grows to C (Vth + e); with a
        150 fF load e reached 1.8 to 3 mV at 10 nA.

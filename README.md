@@ -76,7 +76,8 @@ Two commands do all the work:
 test`. Recorded runs outside CI: `make crossings` (block benches at the crossings of the ranges), `make packet-path`
 (the packet against the charge through its switches, tt), `make packet-still` (the cycle's mean against the chopper
 held still, DR-2), `make noise-share` (the chopper switches' noise share, schematic), `make frame-dark` (30 dark
-seeds, several CPU-hours), `make frame-code63`, `make area`.
+seeds, several CPU-hours), `make frame-code63`, `make frame-10ms` (each chopper cycle over a 10 ms frame at ff_hot,
+DR-2, some 3.5 CPU-hours, not run yet), `make area`.
 
 The project needs `signoff`, the sign-off command of this workplace, on PATH, with ngspice 45, KLayout's Python module
 in `$PYTHON_EXE`, Magic and Netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` judges every row of `signoff/pixel.limits.toml`; only its last line SIGNOFF PASS means
