@@ -40,7 +40,7 @@ come from `signoff sim signoff/pixel.toml BENCH --corner ...` on this revision's
 
 | row | limit | figure, worst corner | bench | state |
 |---|---|---|---|---|
-| count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | 1.13 % at ss_cold (0.82 % at tt), CI | `count`, five corners | met, extracted core; stretch missed at ss_cold |
+| count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | 1.11 % at ss_cold (0.82 % at tt; 0.54 to 0.82 % at the other three), after the one-shot fix; 1.13 % at ss_cold in CI before it | `count`, five corners | met, extracted core; stretch missed at ss_cold |
 | ENC estimate with the detector load | <= 800 e- rms | 435 e- worst (392 e- at tt), CI | `noise` | met, extracted core |
 | stretch: ENC estimate at typical | <= 400 e- rms | 392 e- at tt, CI | `noise`, tt | met, extracted core |
 | CTIA phase margin with the detector load | >= 55 deg | 63.0 deg at ff_cold (INIT state), 65.4 deg at tt; INIT step checks within 2.9 deg (`signoff sim`, five corners, before CI) | `loop`, five corners | met, extracted core |
