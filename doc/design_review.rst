@@ -43,7 +43,9 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        (10 nA, code 27) give a first period of 0.90 to 1.24 T0 and no pulse in INIT (``signoff sim``), and all 30
        seeds at ss_cold 0.69 to 1.33 T0 with no pulse in INIT, pair error over 5 % in 7 (up to 7.9 %), VINT 50.9 to
        79.0 mV above VREF (``make frame-code63``'s first step). Its code-63 run on the worst of them (seed 17):
-       first period 0.87 T0, pair error 0.95 %, no pulse in INIT, VINT 84.8 mV above VREF (listed).
+       first period 0.87 T0, pair error 0.95 %, no pulse in INIT, VINT 84.8 mV above VREF (listed). CI run of
+       7cc9e25 (60 seeds at 10 nA): first period 0.67 to 1.36 T0, no pulse in INIT; pair error over 5 % in 12,
+       VINT over 50 mV in 54 (listed); dark: first at least 0.62 T0, VINT at most 23.5 mV, pair 7.3 to 18.0 %.
    * - 2
      - An offset stored on a floating node is discharged by gate tunnelling (7 to 182 pA into an 8/2 um gate), and
        V(IN) follows it into every packet.

@@ -32,21 +32,19 @@ A 10-bit ripple counter with an overflow flag counts the pulses and turns into a
 The table gives each row of the specification with its worst figure over the corners that the row names. The core
 (CTIA and comparator) is drawn (`layout/core.py`, 928.0 um2 against the plan's 850 um2 since the OTA's mirror chopper; listed) and every bench that holds it
 simulates its extraction (capacitance only); bias_ref, dac6 and the one-shot are still schematics with wire-load
-estimates between the blocks. Figures marked CI come from the sign-off run (`signoff run
-signoff/pixel.toml`, run by `make test`) of an earlier revision, before the OTA's mirror chopper and the one-shot's
-width fix (notes on the packet spread and on the one-shot's phase race); figures marked 'after the one-shot fix'
-come from `signoff sim signoff/pixel.toml BENCH --corner ...` on this revision's netlists; the others from
-`signoff sim` on the netlists of their time, as named. Open rows are listed in `signoff/pending`.
+estimates between the blocks. Figures marked CI come from `.ci/run` on a fresh clone of commit 7cc9e25 (`signoff run
+signoff/pixel.toml`, run by `make test`, 5,119 s), whose circuits and benches this revision keeps; the others from
+`signoff sim signoff/pixel.toml BENCH --corner ...` on the netlists of their time, as named. Open rows are listed in `signoff/pending`.
 
 | row | limit | figure, worst corner | bench | state |
 |---|---|---|---|---|
-| count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | 1.11 % at ss_cold (0.82 % at tt; 0.54 to 0.82 % at the other three), after the one-shot fix; 1.13 % at ss_cold in CI before it | `count`, five corners | met, extracted core; stretch missed at ss_cold |
-| ENC estimate with the detector load | <= 800 e- rms | 435 e- worst (392 e- at tt), CI | `noise` | met, extracted core |
-| stretch: ENC estimate at typical | <= 400 e- rms | 392 e- at tt, CI | `noise`, tt | met, extracted core |
-| CTIA phase margin with the detector load | >= 55 deg | 63.0 deg at ff_cold (INIT state), 65.4 deg at tt; INIT step checks within 2.9 deg (`signoff sim`, five corners, before CI) | `loop`, five corners | met, extracted core |
-| reference start-up, 1 us and 100 us ramps | <= 20 us | 8.9 us at ss_cold (1 us ramp) | `startup`, five corners | met |
-| pixel power at 1 nA, DAC string included | <= 12 uW | 9.21 uW at tt, counter not included, CI | `power`, tt | met, counter open |
-| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 0.80 % at ss_cold (27 of 30 seeds; the other three now converge), after the one-shot fix; 0.80 % at tt (30 seeds) and 0.89 % at ss_hot (26 seeds) with the mirror chopper, before it (3.04 to 4.58 % in the CI run) | `packet`, 30 seeds a corner | listed until a run of all five corners since the fix |
+| count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | 1.11 % at ss_cold (0.82 % at tt, 0.54 to 1.11 % over five), CI | `count`, five corners | met, extracted core; stretch missed at ss_cold |
+| ENC estimate with the detector load | <= 800 e- rms | 437 e- at ss_hot (370 to 437 e- over five), CI | `noise` | met, extracted core |
+| stretch: ENC estimate at typical | <= 400 e- rms | 397 e- at tt, CI | `noise`, tt | met, extracted core |
+| CTIA phase margin with the detector load | >= 55 deg | 62.7 deg at ff_cold (62.7 to 68.4 deg over five), CI | `loop`, five corners | met, extracted core |
+| reference start-up, 1 us and 100 us ramps | <= 20 us | 8.9 us at ss_cold (1 us ramp), CI | `startup`, five corners | met |
+| pixel power at 1 nA, DAC string included | <= 12 uW | 9.23 uW at tt, counter not included, CI | `power`, tt | met, counter open |
+| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 0.73 % tt, 0.83 % ss_cold, 0.87 % ss_hot, 0.75 % ff_cold, 0.74 % ff_hot, from the q_fc each of the 150 CI runs printed; the row itself has no value in CI, since 5 runs' first Cint .ac level found no operating point and ngspice's error marks the run failed | `packet`, 30 seeds a corner | listed: the bench's .ac |
 | model against transistors, counts per pC | <= 3 % | not built | `model` | open |
 | counter function, flow slack and DRC | 0 failures, >= 0 ns, 0 | not built | `counter`, `flow` | open |
 
