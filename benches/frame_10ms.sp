@@ -10,11 +10,11 @@ frame_10ms: each chopper cycle's mean packet over a 10 ms frame, against the fir
 * brings, so two consecutive counts, one in each chopper state, span
 *   t(k+2) - t(k) = (q_k+1 + q_k+2) / (I + Idark)
 * so at a constant current the cycle's mean packet goes as that span: no Cint, Vth or
-* sampling instant enters. The pixel's own leakage at IN adds to I + Idark (at ff_hot the
-* first trial's span gave 2.70 fC from I + Idark alone, against about 3.6 fC of Cint x Vth at tt),
-* so the bench compares spans, not packets. Cycles run from PULSE rise 2 (the first counted
-* period carries the frame start's excess) in steps of two counts: cycle j spans rises 2j
-* to 2j + 2.
+* sampling instant enters. The pixel's own leakage at IN adds to I + Idark: at ff_hot a
+* 0.4 ms trial by signoff sim gave 2.70 fC from its first span and I + Idark alone, against
+* about 3.6 fC of Cint x Vth at tt, so the bench compares spans, not packets. Cycles run
+* from PULSE rise 2 (the first counted period carries the frame start's excess) in steps of
+* two counts: cycle j spans rises 2j to 2j + 2.
 *   cycles          = whole cycles in the frame
 *   cycle_first_us  = the first cycle's span
 *   drift_max_pct   = max over the cycles of |cycle span / first cycle span - 1|, in %
@@ -78,18 +78,32 @@ let drift_max_pct = 0
 let drift_last_pct = 0
 if cycles >= 2
   let j = 1
-  let ta = 0
-  let tb = 0
+  let ta = -1
+  let tb = -1
   meas tran ta when v(pulse)=$&vh rise=2
+  if ta <= 0
+    echo "frame_10ms: PULSE rise 2 not found"
+    let fails = fails + 1
+  end
   let first = 0
   while j <= cycles
     let kb = 2*j + 2
+    * a rise not found leaves tb at -1, never at the cycle before's value
+    let tb = -1
     meas tran tb when v(pulse)=$&vh rise=$&kb
+    if tb <= ta
+      echo "frame_10ms: PULSE rise $&kb not found after the one before"
+      let fails = fails + 1
+      let tb = ta
+    end
     let span = tb - ta
     if j = 1
       let first = span
     end
-    let d = 100*(span/first - 1)
+    let d = 0
+    if first > 0
+      let d = 100*(span/first - 1)
+    end
     if abs(d) > drift_max_pct
       let drift_max_pct = abs(d)
     end

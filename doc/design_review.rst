@@ -108,7 +108,8 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
        After the width ramp moved to PHI_A's rise and the trip to three times the drop (note on the one-shot's phase
        race; a seed at ss_cold had cut its dump shorter than the phase delays): dump 63.2 to 154.7 ns, PHI_D 51.3 to
        110.8 ns, rate at least 2.23 MHz, t_P,min at least 94.2 ns at the five corners (oneshot bench, ``signoff sim``);
-       the crossings were not rerun after that change.
+       at the six crossings (``signoff sim`` of the crossings configuration's oneshot bench) dump 60.4 (ff_hot_lv,
+       0.7 % above the limit) to 157.9 ns, rate at least 2.14 MHz, t_P,min at least 92.4 ns, no overlap.
    * - 9
      - A 100 us ramp at 1.32 V reaches 1.08 V 18 us before its end; a plain beta multiplier moves 10 to 20 % per volt.
      - medium

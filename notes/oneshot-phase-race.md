@@ -33,5 +33,7 @@ Oneshot bench after the fix, `signoff sim` of the pixel configuration at the fiv
 63.2 to 154.7 ns (103.3 ns at tt), PHI_D 51.3 to 110.8 ns (77.1 ns at tt, 110.8 ns at ss_cold against 92.5 ns
 before), t_P,min 94.2 to 210.0 ns, highest rate at least 2.23 MHz, no overlap, runt, chopper error or frame-start
 pulse. A five-times rhigh with the ramp from PHI_D's rise gave 62.7 ns at ff_hot and 165.9 ns at ss_cold, a spread
-that fills the 60 to 170 ns of DR-8 and was not kept. The crossings configuration (`make crossings`) was not rerun
-after this change.
+that fills the 60 to 170 ns of DR-8 and was not kept. At the six crossings (the crossings configuration's oneshot
+bench, `signoff sim`): dump 60.4 to 157.9 ns, the lowest at ff_hot_lv only 0.7 % above DR-8's 60 ns, rate at least
+2.14 MHz, t_P,min at least 92.4 ns, no overlap. The width's spread (about 2.6 to 1) now fills most of DR-8's window:
+the phase delays before PHI_D add a 1/I term that the timer's C x R does not share.
