@@ -143,8 +143,10 @@ alter @vinit[pwl] = [ 0 0 1 0 ]
 * 0.50 V, 26 mV above VTH at code 32, some seeds found COMP high and so no DC state (a dump
 * without end), 9 of 60 at ss_cold and ss_hot with the mirror chopper and 3 of 30 at ss_cold
 * after the one-shot's trip moved; 0.55 V keeps COMP low, and those three and seeds 20 and 25
-* converged there at once, with the same packet as at 0.50 V to 5 digits. The drive steps
-* through four levels until one converges; if none does, the run gives no packet.
+* converged there at once, with the same packet as at 0.50 V to 5 digits. In the next CI run
+* 5 of 150 other runs failed at 0.55 V and converged at a later level: the drive steps through
+* four levels until one converges (if none does, the run gives no packet), but ngspice's error
+* line from the failed level still marks the run failed (listed under the packet spread).
 set cint_s = 0
 foreach vd 0.55 0.60 0.50 0.45
   if $cint_s = 0
