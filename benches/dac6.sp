@@ -47,10 +47,10 @@ Rc5   c5s   code5 1k
 Xdac  vref  vspan code0 code1 code2 code3 code4 code5 vth vdda 0 dac6
 XSatn pa    vdd   vth   0     sg13_lv_nmos w=1.5u l=0.13u
 XSatp pa    0     vth   vref  sg13_lv_pmos w=1.5u l=0.13u
-XCa1  vref  pa    cap_cmim w=2.89u l=2.89u
-XCa2  vref  pa    cap_cmim w=2.89u l=2.89u
-XCa3  vref  pa    cap_cmim w=2.89u l=2.89u
-XCa4  vref  pa    cap_cmim w=2.89u l=2.89u
+XCa1  vref  pa    cap_cmim w=2.70u l=2.70u
+XCa2  vref  pa    cap_cmim w=2.70u l=2.70u
+XCa3  vref  pa    cap_cmim w=2.70u l=2.70u
+XCa4  vref  pa    cap_cmim w=2.70u l=2.70u
 Ipa   0     pa    dc 0
 
 .csparam vsup={vdd}

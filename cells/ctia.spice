@@ -11,19 +11,19 @@ Xota  VREF IN VOUT CHP CHN VBN VBP VCN VCP VDD VSS ota
 * ==============================================================================
 * Cint: 4 units, top plate on VINT
 * ==============================================================================
-* 12.5 fF unit, 2.89 um square at about 1.5 fF/um2 with its fringe
-XCi1  VINT IN   cap_cmim w=2.89u l=2.89u
-XCi2  VINT IN   cap_cmim w=2.89u l=2.89u
-XCi3  VINT IN   cap_cmim w=2.89u l=2.89u
-XCi4  VINT IN   cap_cmim w=2.89u l=2.89u
+* 11.4 fF unit (1.5 fF/um2 and 40 aF/um of edge); the extraction adds about 1 fF a unit of wiring
+XCi1  VINT IN   cap_cmim w=2.70u l=2.70u
+XCi2  VINT IN   cap_cmim w=2.70u l=2.70u
+XCi3  VINT IN   cap_cmim w=2.70u l=2.70u
+XCi4  VINT IN   cap_cmim w=2.70u l=2.70u
 
 * ==============================================================================
 * Creset/CDS: the same 4 units, plate B (top) on PB, plate A (bottom) on PA
 * ==============================================================================
-XCr1  PB   PA   cap_cmim w=2.89u l=2.89u
-XCr2  PB   PA   cap_cmim w=2.89u l=2.89u
-XCr3  PB   PA   cap_cmim w=2.89u l=2.89u
-XCr4  PB   PA   cap_cmim w=2.89u l=2.89u
+XCr1  PB   PA   cap_cmim w=2.70u l=2.70u
+XCr2  PB   PA   cap_cmim w=2.70u l=2.70u
+XCr3  PB   PA   cap_cmim w=2.70u l=2.70u
+XCr4  PB   PA   cap_cmim w=2.70u l=2.70u
 
 * ==============================================================================
 * Charge-packet switches

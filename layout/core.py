@@ -164,9 +164,12 @@ RES_PITCH = 0.86  # rhigh w=0.5 with its implants abutting
 RES_X = -0.525    # each segment's left end: its head's Metal1 0.18 clear of an end's jog beside the rows
 JOG = -0.35       # where an end's Metal1 comes down or up to its track, 0.2 from the rows' stub pads
 # PB's column stops this far short of running beside PA's for as long as VINT's runs beside IN's
-# (cap_match row of signoff run signoff/core.toml: 0.02 to 0.32 % at the five corners with -1.2 um;
-# 0 um read 0.42 % at ff_hot)
-TRIM = -1.2
+# (cap_match row: with 2.70 um units, -0.3 and 0 um left its worst corner at 0.18 and 0.29 %, -2.0 um at 0.54 %)
+TRIM = -0.6
+
+# side of each cap_cmim unit of Cint and Creset/CDS: the MIM's area and edge terms give 45.5 fF for four
+# units, and the plates' wiring and coupling add about 4.2 fF in the extraction (cap_match bench)
+UNIT = 2.70
 
 # inner nets that the benches probe, labelled so that they keep their schematic names
 PROBED = [C + "pb", C + "pa"] + [O + x for x in "t x1 x2 f1 f2 g1 g2 d1 n1 n2 gn gp".split()]
@@ -191,10 +194,17 @@ class Core:
         self.top.shapes(self.ly.layer(*TEXT[metal])).insert(db.DText(text, x, y))
 
     def pcell(self, kind, params, x, y, rot=0):
+        self.top.insert(db.DCellInstArray(self.kit_cell(kind, params), db.DCplxTrans(1, rot, False, x, y)))
+
+    def kit_cell(self, kind, params):
         key = (kind, tuple(sorted(params.items())))
         if key not in self.cells:
             self.cells[key] = self.ly.create_cell(kind, "SG13_dev", dict(params)).cell_index()
-        self.top.insert(db.DCellInstArray(self.cells[key], db.DCplxTrans(1, rot, False, x, y)))
+        return self.cells[key]
+
+    def extent(self, kind, params, name):
+        """The box of one layer of a kit PCell, in the PCell's own coordinates."""
+        return self.ly.cell(self.kit_cell(kind, params)).dbbox_per_layer(self.layer(name))
 
     # vias, each with the enclosures of its two metals (end caps along the wire)
     def via1(self, x, y, horizontal_m1=True):
@@ -483,35 +493,41 @@ def main():
     # Metal4 lines, two a row, each taken left to its column.
     pitch = 4.30
     x_c = columns["VINT"] + 2.5
-    y_t = top_y - 6.1            # the upper row; the lower row 7.44 below (1.64 of TopMetal1 space each side of B's bus)
-    y_b = y_t - 7.44
-    bus = {"A": [(y_t + 4.345, y_t + 5.985), (y_b - 3.095, y_b - 1.455)], "B": [(y_t - 3.095, y_t - 1.455)]}
+    y_t = top_y - 6.1            # the upper row; the lower row below it with 1.64 of TopMetal1 space each side of B's bus
+    unit = {"w": f"{UNIT:.2f}u", "l": f"{UNIT:.2f}u"}
+    plate = core.extent("cmim", unit, "TopMetal1")  # the top plate's TopMetal1 over its TopVia1 array
+    lo, hi = plate.bottom, plate.top
+    edge = core.extent("cmim", unit, "Metal5").right  # the bottom plate's far edge
+    space = 1.64                                      # TopMetal1 space, TM1.b
+    y_b = y_t - (hi - lo) - 3 * space
+    bus = {"A": [(y_t + hi + space, y_t + hi + 2 * space), (y_b + lo - 2 * space, y_b + lo - space)],
+           "B": [(y_t + lo - 2 * space, y_t + lo - space)]}
     plates = {"A": ("VINT", "IN"), "B": ("xctia/pb", "xctia/pa")}
     array = [(y_t, "ABBA"), (y_b, "BAAB")]
-    right = x_c + 3 * pitch + 2.705
+    right = x_c + 3 * pitch + hi
     for r, (yr, order) in enumerate(array):
         for k, which in enumerate(order):
             x = x_c + k * pitch
-            core.pcell("cmim", {"w": "2.89u", "l": "2.89u"}, x, yr)
+            core.pcell("cmim", unit, x, yr)
             # each top plate to the nearest bus of its own net: up from the upper row's A and the lower row's B
             goes_up = (which == "A") == (r == 0)
-            y1, y2 = (yr + 2.705, yr + 4.345) if goes_up else (yr - 1.455, yr + 0.185)
-            core.box("TopMetal1", x + 0.185, y1 - 0.1, x + 2.705, y2 + 0.1)
-            core.via4(x + 1.445, yr + 3.24 if which == "A" else yr - 0.35)
-        for which, ly in (("A", yr + 3.24), ("B", yr - 0.35)):
+            y1, y2 = (yr + hi, yr + hi + space) if goes_up else (yr + lo - space, yr + lo)
+            core.box("TopMetal1", x + lo, y1 - 0.1, x + hi, y2 + 0.1)
+            core.via4(x + UNIT / 2, yr + UNIT + 0.35 if which == "A" else yr - 0.35)
+        for which, ly in (("A", yr + UNIT + 0.35), ("B", yr - 0.35)):
             bx = columns[plates[which][1]]
-            core.box("Metal4", bx - 0.15, ly - 0.15, right + 0.785, ly + 0.15)
+            core.box("Metal4", bx - 0.15, ly - 0.15, x_c + 3 * pitch + edge, ly + 0.15)
             core.via3(bx, ly)
             col_y[plates[which][1]].append(ly)
     for which in "AB":
-        for lo, hi in bus[which]:
-            core.box("TopMetal1", x_c + 0.185, lo, right, hi)
+        for bottom, top in bus[which]:
+            core.box("TopMetal1", x_c + lo, bottom, right, top)
     # A's strap at its column, left of the array; B's bus comes down to Metal4 and goes left to its column
     cx = columns["VINT"]
     core.box("TopMetal1", cx - 0.82, bus["A"][1][0], cx + 0.82, bus["A"][0][1])
-    core.box("TopMetal1", cx, bus["A"][0][0], x_c + 0.185, bus["A"][0][1])
-    core.box("TopMetal1", cx, bus["A"][1][0], x_c + 0.185, bus["A"][1][1])
-    for name, x, dy in (("VINT", cx, sum(bus["A"][0]) / 2), ("xctia/pb", x_c + 1.445 + pitch * 1.5, sum(bus["B"][0]) / 2)):
+    core.box("TopMetal1", cx, bus["A"][0][0], x_c + lo, bus["A"][0][1])
+    core.box("TopMetal1", cx, bus["A"][1][0], x_c + lo, bus["A"][1][1])
+    for name, x, dy in (("VINT", cx, sum(bus["A"][0]) / 2), ("xctia/pb", x_c + UNIT / 2 + pitch * 1.5, sum(bus["B"][0]) / 2)):
         core.box("TopVia1", x - 0.21, dy - 0.21, x + 0.21, dy + 0.21)
         core.box("Metal5", x - 0.31, dy - 0.31, x + 0.31, dy + 0.31)
         core.via4(x, dy)
