@@ -9,7 +9,9 @@ loop: CTIA phase margin by Tian's two-injection return ratio between the core's 
 * in integration (DR-5): a 1 MH inductor from VINT to IN in series with the source that sets VINT, dark current 0
 * (its resonance with IN is near 400 Hz; a 1 GH one kicks VINT by 0.1 V in the transient's first step).
 * States: Creset off IN (PHI_P high) and on IN (PHI_A and PHI_D high), chopper 0 and 1, VINT near 0.30 V and
-* 0.73 V; then INIT with S_R closed (DR-18), set point source at 0, both chopper states. pm_deg is the worst.
+* 0.73 V; then INIT with S_R closed (DR-18), set point source at 0, both chopper states. pm_deg is the worst,
+* and 0 when a state has VINT more than 5 mV off its set point, T's phase at 10 kHz more than 45 deg from 0 or a
+* margin over 180 deg.
 * Cross-check (DR-6): a 1 fC step into IN through 1 fF in the worst integration state, Creset off IN; the
 * overshoot of VINT gives the margin of a second-order loop, printed beside the .ac margin of that state.
 * Cross-check (DR-18): the same 1 fC step in the worst INIT state, detector and pad on IN; there the loop is a
@@ -88,6 +90,8 @@ set worst_vs = -0.40
 set pminit = 999
 set worst_ich = 0
 set failures = 0
+set dvmax = 0
+set ph0max = 0
 
 * ------------------------------------------------------------------------------
 * Integration: Creset off IN (0) and on IN (1), chopper 0 and 1, VINT low and high
@@ -155,10 +159,18 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   end
   alter vset dc=$vs
 
-  * operating point of the state
+  * operating point of the state: VINT at its set point, VREF + Vset, as in the noise bench
   op
   let vint_v = v(vint)
   let vin_mv = (v(in) - v(vref))*1e3
+  let dvint = abs(v(vint) - v(vref) - $vs)
+  if dvint > 5e-3
+    set failures = 1
+    echo "state $st: VINT off its set point"
+  end
+  if dvint > $dvmax
+    set dvmax = $&dvint
+  end
   set p0 = $curplot
 
   * run 1: voltage injection
@@ -190,6 +202,17 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   else
     set failures = 1
     echo "state $st: no unity-gain crossing in 10 kHz to 10 GHz"
+  end
+  * negative feedback: T real and positive at 10 kHz, so its phase there lies near 0 and the margin
+  * below 180 deg (swapped OTA inputs read about 270 deg)
+  let ph0 = tph[0]
+  if abs(ph0) > 45 or pm > 180
+    set failures = 1
+    echo "state $st: T's phase at 10 kHz $&ph0 deg, margin $&pm deg: not negative feedback"
+  end
+  let aph0 = abs(ph0)
+  if aph0 > $ph0max
+    set ph0max = $&aph0
   end
   let a0 = t0
   let vint_v = {$p0}.vint_v
@@ -330,6 +353,9 @@ print overshoot_init_pct
 print pm_step_init_deg
 print pm_ac_init_deg
 
+let vint_err_mv = $dvmax*1e3
+let t_phase_10k_deg = $ph0max
+print vint_err_mv t_phase_10k_deg
 let pm_deg = $pmmin
 if $failures > 0
   let pm_deg = 0

@@ -4,7 +4,8 @@ startup: reference start-up time after the supply reaches 1.08 V
 * ------------------------------------------------------------------------------
 * Supply ramps from 0 to {vdd} in {ramp} (1 us or 100 us); tran with uic, all nodes at 0. The reference current is
 * the VBN copy in a unit NMOS held at 0.6 V. t_us: from VDD crossing 1.08 V to the copy entering, and staying in,
-* 2 % of its final value (DR-9). iref_ua: the final copy. The supply sensitivity is
+* 2 % of its final value (DR-9), and the final value must lie within 2 % of the running current, the copy's
+* current in an operating point at the full supply held in the running state. iref_ua: the final copy. The supply sensitivity is
 * the bias_ref bench's (DR-9). The lines carry the pixel's load (10 unit gates on VBN and VBP,
 * 5 cascode gates on VCN and VCP).
 * t_zero_us: a second bias_ref on the same supply has its lines held at the zero-current state (VBN and VCN at VSS,
@@ -13,7 +14,8 @@ startup: reference start-up time after the supply reaches 1.08 V
 * staying in, 2 % of the first copy's final current. Without a working start-up leg the ramp's own displacement
 * currents can start the multiplier (7 us at tt in a trial with the leg cut), so the ramp case alone cannot show it.
 
-Vdd   vdd 0 pwl(0 0 {ramp} {vdd})
+* the DC value serves the running state's operating point; the transient follows the ramp
+Vdd   vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Xb    vdd 0 vbn vbp vcn vcp bias_ref
 
 * ==============================================================================
@@ -62,11 +64,31 @@ Scn   vcnz 0   hz 0 swz
 Sbp   vbpz vdd hz 0 swz
 Scp   vcpz vdd hz 0 swz
 
+* ==============================================================================
+* Running state for its operating point
+* ==============================================================================
+* Near the bias_ref bench's lines at the five corners, so that the operating point is the running
+* one and never the zero state, which a multiplier with a broken start-up leg also has.
+.nodeset v(vbn)=0.29 v(vbp)={vdd-0.43} v(vcn)=0.6 v(vcp)={vdd-0.7}
+
 .save v(vdd) i(vm) i(vmz)
 .csparam rampv={ramp}
 .csparam trelv={trel}
 .csparam vsup={vdd}
 .control
+* ----- running current: the reference copy at the full supply, running state ----
+op
+let irun = -i(vm)
+let irun_ua = irun*1e6
+print irun_ua
+set irun_s = "$&irun"
+destroy
+let irun = $irun_s
+if irun < 50e-9
+  echo "startup: the operating point found no running state"
+end
+
+* ----- supply ramp from zero ------------------------------------------------------
 let t108 = rampv*1.08/vsup
 let tstop = rampv + 40u
 tran 10n $&tstop uic
@@ -76,13 +98,19 @@ meas tran ifin avg ic from=$&tfin to=$&tstop
 let ierr = abs(ic - ifin)/ifin
 meas tran tlast when ierr=0.02 cross=LAST
 let iref_ua = ifin*1e6
-print iref_ua
+let run_err_pct = 100*abs(ifin/irun - 1)
+print iref_ua run_err_pct
 if tlast < t108
   let t_us = 0
 else
   let t_us = (tlast - t108)*1e6
 end
-print t_us
+* a reference that settles away from the running current has not started, however fast it settles
+if irun < 50e-9 or run_err_pct > 2
+  echo "startup: the final current is not the running current"
+else
+  print t_us
+end
 * ----- the copy released from the zero state ----------------------------------
 let icz = -i(vmz)
 meas tran ifinz avg icz from=$&tfin to=$&tstop
@@ -90,8 +118,9 @@ let ierrz = abs(icz - ifin)/ifin
 let tlastz = -1
 meas tran tlastz when ierrz=0.02 cross=LAST
 let izero_ua = ifinz*1e6
-print izero_ua
-if abs(ifinz/ifin - 1) > 0.02 or tlastz < trelv
+let zero_run_err_pct = 100*abs(ifinz/irun - 1)
+print izero_ua zero_run_err_pct
+if irun < 50e-9 or zero_run_err_pct > 2 or abs(ifinz/ifin - 1) > 0.02 or tlastz < trelv
   echo "startup: the copy released from the zero state did not reach the reference current"
 else
   let t_zero_us = (tlastz - trelv)*1e6
