@@ -15,7 +15,7 @@ Fix: units at 2.70 um (`UNIT` in the layout script, the same w and l in `ctia.sp
 ## TM1.b (TopMetal1 space) after the shrink
 Cause: the buses and the row spacing over the capacitor array were written as offsets from a 2.89 um unit
 (2.705, 4.345, 7.44 um). The kit's PCell insets its TopMetal1 plate by a fixed margin, so at 2.70 um the plate's
-edge moved and the fixed offsets left 1.45 um between a plate and the bus beside it, under the 1.64 um rule.
+edge moved against those offsets and the DRC check found TopMetal1 spaces under the 1.64 um rule.
 Fix: the script takes each plate's TopMetal1 and Metal5 extents from the kit PCell itself (`Core.extent`) and
 places the buses and rows from them with the rule's 1.64 um space. At 2.89 um the refactored script gives the
 same GDS as before (XOR empty).
@@ -23,5 +23,5 @@ same GDS as before (XOR empty).
 ## cap_match after the shrink
 Cause: PB's column trim (`TRIM`) had been centred for the 2.89 um array; with 2.70 um units the columns' coupling
 changed, and the trim of -1.2 um no longer centred the corners.
-Fix: TRIM at -0.6 um, chosen from trials of -2.0, -1.2, -0.6, -0.3 and 0 um: cap_match reads 0.063 to 0.158 % at
+Fix: TRIM at -0.6 um, chosen from trials of -2.0, -0.6, -0.3 and 0 um: cap_match reads 0.063 to 0.158 % at
 the five corners (at most 0.5 %); -0.3 and 0 um left the worst corner at 0.18 and 0.29 %, -2.0 um at 0.54 %.
