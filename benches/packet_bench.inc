@@ -38,12 +38,20 @@ Rc4    c4s    c4     1k
 Rc5    c5s    c5     1k
 
 * ==============================================================================
-* INIT and the oneshot's trigger, 2 ns edges through 1 kOhm
+* INIT, and the trigger on the one-shot's COMP input
 * ==============================================================================
-* both waveforms are set in the control section
+* INIT's waveform is set in the control section. The trigger is an ideal comparator
+* of VINT against VREF (about 2 mV from 10 to 90 %), let through from GATE's rise,
+* after the frame-start dump: each counted dump starts where VINT's ramp reaches VREF,
+* so the chopper cycle's three triggers sit at the same VINT.
 Vinit  inits  0      pwl(0 {vdd} 1 {vdd})
 Rinit  inits  init   1k
-Vtrig  trigs  0      pwl(0 0 1 0)
+Vgate  gate   0      pwl(0 0 1 0)
+* the run's end: LATE rises between the second and the third trigger, and the run stops
+* where the trigger rises with it (STOPF)
+Vlate  late   0      pwl(0 0 1 0)
+Bstopf stopf  0      v=v(trig)*v(late)
+Btrig  trigs  0      v={vdd}*v(gate)*0.5*(1 + tanh((v(vint) - v(vref))/1m))
 Rtrig  trigs  trig   1k
 
 * ==============================================================================
@@ -52,7 +60,15 @@ Rtrig  trigs  trig   1k
 Xbias  vdd 0 vbn vbp vcn vcp bias_ref
 Xdac   vref vspan c0 c1 c2 c3 c4 c5 vth vdd 0 dac6
 Xcore  in vout vint vref vth init php pha phd chp chn comp vbn vbp vcn vcp vdd 0 core
-Xos    trig init pulse php pha phd chpo chno vbn vbp vdd 0 oneshot
+Xos    trig inito pulse php pha phd chpo chno vbn vbp vdd 0 oneshot
+* The one-shot's INIT follows the pixel's in the transient; in the Cint .ac it is held
+* high while the core's is low (S_R open), so that the one-shot sits in its INIT state,
+* which has one DC solution, as in the count bench's .ac (the started frame that INIT
+* low gives it has none: the frame-start dump has only a balance point, and 5 of 150
+* packet runs in CI found no operating point there).
+Rinito init   inito  1e-3
+Vinith inith  0      {vdd}
+Rinith inith  inito  1e12
 * The chopper's state reaches the core from the one-shot, or with chop_hold = 1
 * (make packet-still, DR-2) from fixed levels in state 0, the one-shot's lines
 * left on their load: the comparison of the cycle's mean with a chopper held still.
@@ -68,15 +84,9 @@ Bhold  hold_f 0      v={chop_hold}
 * one seed of 30 at tt), where PHI_P, PHI_A and PHI_D all sit low through INIT. A
 * powered-up latch resolves at once, so the bench starts it resolved, with no dump:
 * .ic for the transient, .nodeset for the operating point of the Cint .ac, which .ic
-* does not reach (seeds 10, 12 and 17 of the packet bench at ss_cold failed there). The
-* one-shot's other bistables get nodesets too: on the drawn core seed 9 at ss_cold failed
-* the .ac's operating point without them. The .ac runs with INIT low, where the only DC
-* state is a started frame waiting for COMP (M, FS and RDY high, D low): with FS at its
-* INIT state the frame-start dump has no DC solution but a balance point, which seeds 20
-* and 25 at ss_cold did not find after the one-shot's trip moved (all four drive levels).
-* The transient starts in INIT, which clears M and FS whatever the guess.
+* does not reach.
 .ic v(xos.d)=0
-.nodeset v(xos.d)=0 v(xos.q)=0 v(xos.fs)={vdd} v(xos.m)={vdd} v(xos.rdy)={vdd}
+.nodeset v(xos.d)=0
 * VOUT joined to VINT, as in the pixel
 Vj     vout   vint   0
 
@@ -116,131 +126,101 @@ Rhold  hold   in     1e12
 
 * The transient runs at ngspice's default trtol: trtol=1, which an early cut needed
 * against 'timestep too small' near VBN, took 1.5 times as long; since the configuration's
-* rshunt and chgtol, 60 seeds at ss_cold and ff_hot ran without it (one failed in the
-* .ac's operating point, which the latch nodesets above mend).
-.save v(vint) v(in) v(vref) v(vth) v(php) v(pha) v(phd) v(chp) v(vdd) i(vhold) v(hold_f)
+* rshunt and chgtol, 60 seeds at ss_cold and ff_hot ran without it.
+.save v(vint) v(in) v(vref) v(vth) v(php) v(pha) v(phd) v(chp) v(vdd) v(trig) v(stopf) i(vhold) v(hold_f)
 
 .control
 let vdd_v = @vdd[dc]
 set vdd_s = "$&vdd_v"
+let vh = vdd_v/2
 let tinit = 0.3e-6
-set tinit_s = "$&tinit"
 let tinit_e = tinit + 2e-9
-set tinit_e_s = "$&tinit_e"
-let tp1 = tinit + 0.6e-6
-set tp1_s = "$&tp1"
+let tgate = tinit + 0.6e-6
+let tgate_e = tgate + 2e-9
 let iin = @idet[dc]
-set iin_s = "$&iin"
 let cother = @cdet[capacitance] + @cpad[capacitance]
-set cother_s = "$&cother"
+let vth_hand = 0.064 + 0.005*@vc0[dc]/vdd_v + 0.010*@vc1[dc]/vdd_v + 0.020*@vc2[dc]/vdd_v
+let vth_hand = vth_hand + 0.040*@vc3[dc]/vdd_v + 0.080*@vc4[dc]/vdd_v + 0.160*@vc5[dc]/vdd_v
 set packet_ok = 1
 
-* ----- Cint between this core's VINT and IN pins, with S_R open ----------------
+* ----- Cint between this core's VINT and IN pins, S_R open, one-shot in INIT ----
+* VINT is driven at 0.55 V, below VREF, on the integrating side of the OTA's range.
 alter rdrv = 1e-3
 alter rhold = 1e-3
+alter rinito = 1e12
+alter rinith = 1e-3
+alter vdrv dc=0.55
 alter @vinit[pwl] = [ 0 0 1 0 ]
-* The .ac's operating point holds the OTA's output at VINT's drive with its inputs equal. At
-* 0.50 V, 26 mV above VTH at code 32, some seeds found COMP high and so no DC state (a dump
-* without end), 9 of 60 at ss_cold and ss_hot with the mirror chopper and 3 of 30 at ss_cold
-* after the one-shot's trip moved; 0.55 V keeps COMP low, and those three and seeds 20 and 25
-* converged there at once, with the same packet as at 0.50 V to 5 digits. In the next CI run
-* 5 of 150 other runs failed at 0.55 V and converged at a later level: the drive steps through
-* four levels until one converges (if none does, the run gives no packet), but ngspice's error
-* line from the failed level still marks the run failed (listed under the packet spread).
-set cint_s = 0
-foreach vd 0.55 0.60 0.50 0.45
-  if $cint_s = 0
-    alter vdrv dc=$vd
-    ac lin 1 1meg 1meg
-    * a failed .ac leaves no i(vhold): the second let fails and cint_ff stays 0
-    let cint_ff = 0
-    let cint_ff = real(abs(imag(i(vhold))))/(2*pi*1e6)*1e15
-    set cint_s = "$&cint_ff"
-    if $cint_s > 0
-      echo "Cint by .ac with VINT held at $vd V"
-      destroy
-    end
-  end
-end
+ac lin 1 1meg 1meg
+* a failed .ac leaves no i(vhold): the second let fails and cint_ff stays 0
+let cint_ff = 0
+let cint_ff = real(abs(imag(i(vhold))))/(2*pi*1e6)*1e15
+set cint_s = "$&cint_ff"
 if $cint_s = 0
-  echo "packet: no operating point for the Cint .ac at any drive level"
+  echo "packet: no operating point for the Cint .ac"
   set packet_ok = 0
-  set cint_s = 50
+  set cint_s = 55
+else
+  destroy
 end
 alter rdrv = 1e12
 alter rhold = 1e12
-alter @vinit[pwl] = [ 0 $vdd_s $tinit_s $vdd_s $tinit_e_s 0 ]
+alter rinito = 1e-3
+alter rinith = 1e12
 
-* ----- first pass: the frame-start dump's VINT step and the ramp after it ------
-tran 5n $tp1_s
+* ----- frame start and two counted dumps, one chopper cycle -------------------
+* INIT falls at 0.3 us; the trigger is let through 0.6 us later, after the
+* frame-start dump. With T = Cint x Vth (by hand) / I, LATE rises 2.5 T and 0.1 us
+* after INIT's fall, half a period from the second and the third trigger, and the run
+* stops at the third (a breakpoint on STOPF); its length, 3.5 T and 0.25 us, only
+* bounds it.
+let cint = $cint_s*1e-15
+let tper = cint*vth_hand/iin
+let tlate = tinit + 0.1e-6 + 2.5*tper
+let tlate_e = tlate + 2e-9
+let tstop = tinit + 0.25e-6 + 3.5*tper
+alter @vinit[pwl] = [ 0 $&vdd_v $&tinit $&vdd_v $&tinit_e 0 ]
+alter @vgate[pwl] = [ 0 0 $&tgate 0 $&tgate_e 1 ]
+alter @vlate[pwl] = [ 0 0 $&tlate 0 $&tlate_e 1 ]
+stop when v(stopf) > $&vh
+tran 5n $&tstop
+delete all
 let vh = $vdd_s/2
-meas tran fs_pf when v(php)=$&vh fall=1
+let fs_af = tstop
+let t1 = -1
+let t2 = -1
+let t3 = -1
 meas tran fs_af when v(pha)=$&vh fall=1
-let ts0 = $tinit_s - 10e-9
-let ts1 = fs_af + 100e-9
-let ts2 = $tp1_s - 1e-9
-meas tran fs_v0 find v(vint) at=$&fs_pf
-meas tran fs_v1 find v(vint) at=$&fs_af
-meas tran fs_s1 find v(vint) at=$&ts1
-meas tran fs_s2 find v(vint) at=$&ts2
-meas tran fs_ref find v(vref) at=$&ts2
-meas tran fs_in0 find v(in) at=$&ts0
-meas tran fs_in1 find v(in) at=$&ts2
-let slope = (fs_s2 - fs_s1)/(ts2 - ts1)
-* VINT's fall in the dump, up to the toggle on PHI_A's fall
-let dv_dump = fs_v0 - fs_v1 + slope*(fs_af - fs_pf)
-* VINT's jump after PHI_A's fall: a chopper part, which changes sign with the
-* toggle, from V(IN)'s shift between states 0 and 1 times the noise gain, and the rest
-let dv_jump = fs_s1 - fs_v1 - slope*(ts1 - fs_af)
-let dv_chop = (1 + $cother_s/($cint_s*1e-15))*(fs_in1 - fs_in0)
-let dv_rest = dv_jump - dv_chop
-* each trigger where VINT's ramp reaches VREF: dump 1 toggles to state 0, dump 2 to 1
-let t1 = ts2 + (fs_ref - fs_s2)/slope
-let t2 = t1 + (dv_dump - dv_rest + dv_chop)/slope
-let t3 = t2 + (dv_dump - dv_rest - dv_chop)/slope
-if ts2 - ts1 < 50e-9 or slope <= 0 or dv_dump <= 0 or t1 < ts2 + 50e-9
-  echo "packet: frame-start dump or the ramp after it not found"
-  set packet_ok = 0
-  let t1 = 2e-6
-  let t2 = 3e-6
-  let t3 = 4e-6
+* the ideal comparator may chatter within a nanosecond of its crossing, where the
+* one-shot has already latched the first edge: each trigger is the first rise after
+* the last one and 200 ns
+meas tran t1 when v(trig)=$&vh rise=1
+let td2 = tgate + 200e-9
+if t1 > tgate
+  let td2 = t1 + 200e-9
 end
-let slope_v_us = slope*1e-6
-let dv_dump_mv = dv_dump*1e3
-set slope_s = "$&slope_v_us"
-set dv_dump_s = "$&dv_dump_mv"
-let p1 = t1 + 2e-9
-let p2 = t1 + 30e-9
-let p3 = t1 + 32e-9
-let p4 = t2 + 2e-9
-let p5 = t2 + 30e-9
-let p6 = t2 + 32e-9
-let tstop = t3 + 1e-9
+meas tran t2 when v(trig)=$&vh rise=1 td=$&td2
+let td3 = td2 + 200e-9
+if t2 > td2
+  let td3 = t2 + 200e-9
+end
+meas tran t3 when v(trig)=$&vh rise=1 td=$&td3
+if fs_af > tgate - 150e-9 or t1 < tgate + 50e-9 or t2 <= t1 or t2 >= tlate or t3 <= tlate
+  echo "packet: frame-start dump before the gate, or three triggers after it, not found"
+  set packet_ok = 0
+  let t1 = tgate + 100e-9
+  let t2 = t1 + 100e-9
+  let t3 = t2 + 100e-9
+end
 let ta = t1 - 50e-9
 let tm = t2 - 50e-9
 let tb = t3 - 50e-9
-set t1_s = "$&t1"
-set t2_s = "$&t2"
-set t3_s = "$&t3"
-set p1_s = "$&p1"
-set p2_s = "$&p2"
-set p3_s = "$&p3"
-set p4_s = "$&p4"
-set p5_s = "$&p5"
-set p6_s = "$&p6"
-set tstop_s = "$&tstop"
 set ta_s = "$&ta"
 set tm_s = "$&tm"
 set tb_s = "$&tb"
-destroy
-
-* ----- second pass: frame start and two counted dumps, one chopper cycle -------
-alter @vtrig[pwl] = [ 0 0 $t1_s 0 $p1_s $vdd_s $p2_s $vdd_s $p3_s 0 $t2_s 0 $p4_s $vdd_s $p5_s $vdd_s $p6_s 0 ]
-tran 5n $tstop_s
-let vh = $vdd_s/2
-let ta = $ta_s
-let tm = $tm_s
-let tb = $tb_s
+set t1_s = "$&t1"
+set t2_s = "$&t2"
+set t3_s = "$&t3"
 let vdiff = v(vint) - v(vref)
 let vthv = v(vref) - v(vth)
 let ein = v(in) - v(vref)
@@ -267,16 +247,13 @@ meas tran chd1 find v(chp) at=d1r
 meas tran chd2 find v(chp) at=d2r
 meas tran e1 find ein at=d1f
 meas tran e2 find ein at=d2f
-meas tran phdmax max v(phd) from=$tb_s to=$tstop_s
+meas tran phdmax max v(phd) from=$tb_s to=$t3_s
 if d1r < ta or d1f > tm or d2r < tm or d2f > tb or phdmax > vh
   echo "packet: dumps 1 and 2 not inside the interval"
   set packet_ok = 0
 end
 
 * ----- charge balance at IN over the interval -----------------------------------
-let cint = $cint_s*1e-15
-let iin = $iin_s
-let cother = $cother_s
 let q2 = iin*(tb - ta) + cother*(vnb - vna) + cint*((vnb - vna) - (vib - via))
 let qa = iin*(tm - ta) + cother*(vnm - vna) + cint*((vnm - vna) - (vim - via))
 let q_fc = 1e15*q2/2
@@ -293,6 +270,10 @@ let chopper_state_dump2 = chd2 gt vh
 let vint_trig1_mv = 1e3*trig1
 let vint_trig2_mv = 1e3*trig2
 let vint_trig3_mv = 1e3*trig3
+if abs(trig1) > 1e-3 or abs(trig2) > 1e-3 or abs(trig3) > 1e-3
+  echo "packet: a trigger is more than 1 mV from VREF"
+  set packet_ok = 0
+end
 let phd_ns = 1e9*(d1f - d1r)
 let ein_phd_mv_first = 1e3*e1
 let ein_phd_mv_second = 1e3*e2
