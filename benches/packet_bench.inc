@@ -47,10 +47,10 @@ Rc5    c5s    c5     1k
 Vinit  inits  0      pwl(0 {vdd} 1 {vdd})
 Rinit  inits  init   1k
 Vgate  gate   0      pwl(0 0 1 0)
-* the run's end: LATE rises between the second and the third trigger, and the run stops
-* where the trigger rises with it (STOPF)
+* the run's end: LATE rises between the first and the third trigger, and the run stops
+* where the trigger rises with it in trigger 1's chopper state (STOPF; CHP is high there)
 Vlate  late   0      pwl(0 0 1 0)
-Bstopf stopf  0      v=v(trig)*v(late)
+Bstopf stopf  0      v=v(trig)*v(late)*v(chp)/{vdd}
 Btrig  trigs  0      v={vdd}*v(gate)*0.5*(1 + tanh((v(vint) - v(vref))/1m))
 Rtrig  trigs  trig   1k
 
@@ -170,15 +170,17 @@ alter rinith = 1e12
 
 * ----- frame start and two counted dumps, one chopper cycle -------------------
 * INIT falls at 0.3 us; the trigger is let through 0.6 us later, after the
-* frame-start dump. With T = Cint x Vth (by hand) / I, LATE rises 2.5 T and 0.1 us
-* after INIT's fall, half a period from the second and the third trigger, and the run
-* stops at the third (a breakpoint on STOPF); its length, 3.5 T and 0.25 us, only
-* bounds it.
+* frame-start dump. With T = Cint x Vth (by hand) / I, LATE rises 1.75 T and 0.1 us
+* after INIT's fall: after trigger 1, which comes within 1.5 T of the frame-start dump,
+* and before trigger 3, 2 T after trigger 1 (the chopper's two states alternate their
+* periods by up to half a period, seed 25 at tt, but a pair adds up to 2 T). The run
+* stops at trigger 3, the first in trigger 1's state after LATE (a breakpoint on
+* STOPF); its length, 4 T and 0.25 us, only bounds it.
 let cint = $cint_s*1e-15
 let tper = cint*vth_hand/iin
-let tlate = tinit + 0.1e-6 + 2.5*tper
+let tlate = tinit + 0.1e-6 + 1.75*tper
 let tlate_e = tlate + 2e-9
-let tstop = tinit + 0.25e-6 + 3.5*tper
+let tstop = tinit + 0.25e-6 + 4*tper
 alter @vinit[pwl] = [ 0 $&vdd_v $&tinit $&vdd_v $&tinit_e 0 ]
 alter @vgate[pwl] = [ 0 0 $&tgate 0 $&tgate_e 1 ]
 alter @vlate[pwl] = [ 0 0 $&tlate 0 $&tlate_e 1 ]
@@ -205,7 +207,7 @@ if t2 > td2
   let td3 = t2 + 200e-9
 end
 meas tran t3 when v(trig)=$&vh rise=1 td=$&td3
-if fs_af > tgate - 150e-9 or t1 < tgate + 50e-9 or t2 <= t1 or t2 >= tlate or t3 <= tlate
+if fs_af > tgate - 150e-9 or t1 < tgate + 50e-9 or t2 <= t1 or t1 >= tlate or t3 <= tlate
   echo "packet: frame-start dump before the gate, or three triggers after it, not found"
   set packet_ok = 0
   let t1 = tgate + 100e-9
