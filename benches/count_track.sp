@@ -6,10 +6,9 @@ count_track: tracking error at IN and count-rate error at 0.5, 1, 2, 5 and 10 nA
 * five currents. The pixel runs from INIT at 0.5, 1, 2, 5 and 10 nA, code 27. Each rate
 * is two periods, counted pulses 3 to 5, a chopper pair that starts in the state
 * printed. Cint is the capacitance between a second core's VINT and IN pins (.ac at
-* 1 MHz, VINT driven, IN held). Vth = V(VREF) - V(VTH) on the pixel 20 ns before
-* PHI_P's fourth fall, so that the switch's charge injection is not read.
-* ein_mv_X is V(IN) - VREF at PHI_D's fall, the mean of dumps 4 and 5 (a chopper pair,
-* DR-14), as the packet sees it when B leaves IN. err_pct_X is the absolute rate error
+* 1 MHz, VINT driven, IN held). Vth is read once, settled, before the first dump
+* (below). ein_mv_X is V(IN) - VREF at PHI_D's fall, the mean of dumps 4 and 5
+* (a chopper pair, DR-14), as the packet sees it when B leaves IN. err_pct_X is the absolute rate error
 * at each current after the two-point calibration at 0.5 and 2 nA (zero there by
 * construction); err_max_pct is the largest of them, ein_max_mv the largest |ein_mv_X|. A current whose pulses, Vth or
 * PHI_D falls are not found gives no figure.
@@ -31,18 +30,26 @@ Cpulse pulse  0      5f
 * ==============================================================================
 * Cint: a second core in integration, VINT driven, IN held at VREF
 * ==============================================================================
+* in the .ac only: the transients solve the pixel alone (cint_core = 0)
+.param cint_core = 1
+.if (cint_core == 1)
 Xbias2 vdd 0 bn2 bp2 cn2 cp2 bias_ref
 Xcore2 in2 vout2 vint2 vref vth2 lo2 hi2 lo2 lo2 lo2 hi2 comp2 bn2 bp2 cn2 cp2 vdd 0 core
+.endif
 Vlo2   lo2    0      0
 Vhi2   hi2    0      {vdd}
 Vth2   vth2   0      0.501
 Vint2  vint2  0      dc 0.5 ac 1
 Vin2   in2    0      0.70
 
-* the dump latch starts resolved, with no dump (as in the count bench)
+* the dump latch starts resolved, with no dump (as in the count bench): .ic for the
+* transients, .nodeset for the operating points of the .ac and of the run lengths
 .ic v(xpix.xos.d)=0
+.nodeset v(xpix.xos.d)=0
 
-.save v(pulse) v(in) v(vref) v(vdd) v(xpix.vth) v(xpix.phi_p) v(xpix.phi_d) v(xpix.chp) i(vin2)
+.csparam tinit_p = {tinit}
+.csparam vdd_p = {vdd}
+.save v(pulse) v(in) v(vref) v(xpix.vth) v(xpix.phi_p) v(xpix.phi_d) v(xpix.chp) i(vin2)
 
 .control
 let fails = 0
@@ -54,28 +61,49 @@ let cint_ff = real(cint)*1e15
 set cint_v = "$&cint_ff"
 destroy
 
+* ----- Vth at the operating point, for the run lengths only -------------------
+alterparam cint_core = 0
+reset
+op
+let vth_op = v(vref) - v(xpix.vth)
+set vth_op_v = "$&vth_op"
+destroy
+
 * ----- one transient per current -----------------------------------------------
+* Vth = V(VREF) - V(VTH) is read once, on the first transient 10 ns before INIT falls:
+* PHI_P has held plate A on VTH from the start, the DAC has settled and nothing has been
+* dumped yet. That one value is the reference of every rate. The reading 20 ns before
+* PHI_P's fourth fall, where the old bench took it, is printed per current (vth_late_mv_X):
+* late less settled is the DAC's recharge error at that current.
 set k = 0
 foreach ival 5e-10 1e-9 2e-9 5e-9 1e-8
   alterparam idet = $ival
   reset
-  * a period of 60 fF x 0.21 V, longer than any corner's, so pulse 5 always comes
-  let tper = 60e-15*0.21/($ival + 50e-12)
-  let tstop = 2.4e-6 + 5.5*tper
-  tran 2n $&tstop
-  let vh = v(vdd)[length(v(vdd))-1]/2
+  * run length and step as in the count bench: the period from the measured Cint and
+  * the operating point's Vth, 6.5 periods for the frame start's long first period
+  * and four more; the step held to 20 ns on the ramps, the edges setting theirs
+  let tper = $cint_v*1e-15*$vth_op_v/($ival + 50e-12)
+  let tstop = tinit_p + 0.2e-6 + 6.5*tper
+  let tmax = 20e-9
+  tran 2n $&tstop 0 $&tmax
+  let vh = vdd_p/2
   let t3 = -1
   let t5 = -1
   let tpf = -1
-  let vth = -1
+  let vth0 = -1
+  let vthl = -1
   let chp3 = -1
+  let php0 = -1
   meas tran t3 when v(pulse)=$&vh rise=3
   meas tran t5 when v(pulse)=$&vh rise=5
   meas tran tpf when v(xpix.phi_p)=$&vh fall=4
   let vthv = v(vref) - v(xpix.vth)
   let ein = v(in) - v(vref)
-  let tvth = tpf - 20e-9
-  meas tran vth find vthv at=$&tvth
+  let tvth0 = tinit_p - 10e-9
+  meas tran vth0 find vthv at=$&tvth0
+  meas tran php0 find v(xpix.phi_p) at=$&tvth0
+  let tvthl = tpf - 20e-9
+  meas tran vthl find vthv at=$&tvthl
   meas tran chp3 find v(xpix.chp) at=$&t3
   * tracking error: V(IN) - VREF at PHI_D's fall, mean of a chopper pair;
   * 1 V marks a fall not found (|V(IN) - VREF| stays far below it)
@@ -84,8 +112,8 @@ foreach ival 5e-10 1e-9 2e-9 5e-9 1e-8
   meas tran e3 find ein when v(xpix.phi_d)=$&vh fall=4
   meas tran e4 find ein when v(xpix.phi_d)=$&vh fall=5
   let ok = 1
-  if t3 <= 0 or t5 <= t3 or tpf <= 0 or vth <= 0 or chp3 < 0
-    echo "count_track: pulses 3 to 5, Vth or the chopper state not found at I = $ival"
+  if t3 <= 0 or t5 <= t3 or tpf <= 0 or vth0 <= 0 or vthl <= 0 or chp3 < 0 or php0 < vh
+    echo "count_track: pulses 3 to 5, Vth, PHI_P high before INIT's fall or the chopper state not found at I = $ival"
     let ok = 0
   end
   if abs(e3) >= 0.5 or abs(e4) >= 0.5
@@ -99,9 +127,10 @@ foreach ival 5e-10 1e-9 2e-9 5e-9 1e-8
     let rate = 0
   end
   let epair_mv = 1e3*(e3 + e4)/2
-  let state3 = floor(chp3/(2*vh) + 0.5)
+  let state3 = floor(chp3/vdd_p + 0.5)
   set rate_$k = "$&rate"
-  set vth_$k = "$&vth"
+  set vth0_$k = "$&vth0"
+  set vthl_$k = "$&vthl"
   set epair_$k = "$&epair_mv"
   set state_$k = "$&state3"
   let k = $k + 1
@@ -117,16 +146,33 @@ let i_1 = 1e-9 + 50e-12
 let i_2 = 2e-9 + 50e-12
 let i_3 = 5e-9 + 50e-12
 let i_4 = 1e-8 + 50e-12
-let ideal_0 = i_0/(cint*$vth_0)
-let ideal_1 = i_1/(cint*$vth_1)
-let ideal_2 = i_2/(cint*$vth_2)
-let ideal_3 = i_3/(cint*$vth_3)
-let ideal_4 = i_4/(cint*$vth_4)
+let vth = $vth0_0
+let ideal_0 = i_0/(cint*vth)
+let ideal_1 = i_1/(cint*vth)
+let ideal_2 = i_2/(cint*vth)
+let ideal_3 = i_3/(cint*vth)
+let ideal_4 = i_4/(cint*vth)
 let gain = ($rate_2 - $rate_0)/(ideal_2 - ideal_0)
 let offset = $rate_0 - gain*ideal_0
 
 * ----- helper figures ----------------------------------------------------------
-let vth_mv = $vth_4*1e3
+let vth_mv = vth*1e3
+let vth_op_mv = $vth_op_v*1e3
+let vth_early_mv_0p5n = $vth0_0*1e3
+let vth_early_mv_1n = $vth0_1*1e3
+let vth_early_mv_2n = $vth0_2*1e3
+let vth_early_mv_5n = $vth0_3*1e3
+let vth_early_mv_10n = $vth0_4*1e3
+let vth_late_mv_0p5n = $vthl_0*1e3
+let vth_late_mv_1n = $vthl_1*1e3
+let vth_late_mv_2n = $vthl_2*1e3
+let vth_late_mv_5n = $vthl_3*1e3
+let vth_late_mv_10n = $vthl_4*1e3
+let vth_recharge_mv_0p5n = vth_late_mv_0p5n - vth_mv
+let vth_recharge_mv_1n = vth_late_mv_1n - vth_mv
+let vth_recharge_mv_2n = vth_late_mv_2n - vth_mv
+let vth_recharge_mv_5n = vth_late_mv_5n - vth_mv
+let vth_recharge_mv_10n = vth_late_mv_10n - vth_mv
 let rate_khz_0p5n = $rate_0/1e3
 let rate_khz_1n = $rate_1/1e3
 let rate_khz_2n = $rate_2/1e3
@@ -142,7 +188,10 @@ let chopper_state_1n = $state_1
 let chopper_state_2n = $state_2
 let chopper_state_5n = $state_3
 let chopper_state_10n = $state_4
-print cint_ff vth_mv gain
+print cint_ff vth_mv vth_op_mv gain
+print vth_early_mv_0p5n vth_early_mv_1n vth_early_mv_2n vth_early_mv_5n vth_early_mv_10n
+print vth_late_mv_0p5n vth_late_mv_1n vth_late_mv_2n vth_late_mv_5n vth_late_mv_10n
+print vth_recharge_mv_0p5n vth_recharge_mv_1n vth_recharge_mv_2n vth_recharge_mv_5n vth_recharge_mv_10n
 print rate_khz_0p5n ideal_khz_0p5n rate_khz_1n ideal_khz_1n rate_khz_2n ideal_khz_2n
 print rate_khz_5n ideal_khz_5n rate_khz_10n ideal_khz_10n
 print chopper_state_0p5n chopper_state_1n chopper_state_2n chopper_state_5n chopper_state_10n
