@@ -79,11 +79,12 @@ set k = 0
 foreach ival 5e-10 1e-9 2e-9 5e-9 1e-8
   alterparam idet = $ival
   reset
-  * run length and step as in the count bench: the period from the measured Cint and
-  * the operating point's Vth, 6.5 periods for the frame start's long first period
-  * and four more; the step held to 20 ns on the ramps, the edges setting theirs
+  * step and period as in the count bench: the step held to 20 ns on the ramps, the
+  * edges setting theirs; the period from the measured Cint and the operating point's
+  * Vth. At code 27 pulse 5 comes 4.8 to 5.0 periods after INIT's fall (tt, ss_cold);
+  * 5.6 leaves 0.6 of a period and ends the run before the next dump.
   let tper = $cint_v*1e-15*$vth_op_v/($ival + 50e-12)
-  let tstop = tinit_p + 0.2e-6 + 6.5*tper
+  let tstop = tinit_p + 0.2e-6 + 5.6*tper
   let tmax = 20e-9
   tran 2n $&tstop 0 $&tmax
   let vh = vdd_p/2
