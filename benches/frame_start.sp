@@ -12,7 +12,8 @@ frame_start: first counted periods after INIT against Cint Vth / (I + Idark)
 * PULSE's second fall. INIT's fall to the first PULSE is not a period.
 *   T0           = Cint x Vth / (I + Idark), Cint the capacitance between a second core's
 *                  VINT and IN pins (.ac at 1 MHz, VINT driven, IN held), Vth = V(VREF) -
-*                  V(VTH) on the pixel 20 ns before the first counted dump's PHI_P fall
+*                  V(VTH) on the pixel, read once 20 ns before INIT's fall, settled, and
+*                  used in every reference of the run
 *   first_ratio  = first counted period / T0                      (DR-14: >= 0.5)
 *   pair_err_pct = |(first + second) / (2 T0) - 1| in %          (DR-14: <= 5)
 *   pulses_in_init = PULSE edges, rises and falls, while INIT is above VDD/2 and S_R
@@ -22,7 +23,9 @@ frame_start: first counted periods after INIT against Cint Vth / (I + Idark)
 *                  number                                         (DR-1: <= 50)
 * Helper figures: the raw periods, second_ratio (the second period over T0, which carries
 * the packet's gain term and the chopper's alternation), and V(VINT) - V(VREF) at PHI_A's rise of the frame-start dump
-* and of the first counted dump, whose difference over Vth is the first period's excess.
+* and of the first counted dump, whose difference over Vth is the first period's excess;
+* vth_late_mv, V(VREF) - V(VTH) 20 ns before the first counted dump's PHI_P fall, and
+* vth_recharge_mv = vth_late_mv - vth_mv, the DAC's recharge error at this current.
 * The second core draws its own mismatch, so Cint carries the spread of a second set of
 * units (four cap_cmim units in parallel); Vth is the pixel's own.
 .include cells/ctia.spice
@@ -79,7 +82,9 @@ destroy
 let tper = 60e-15*1.05*vth_hand/itot
 let tstop = t_init + 0.6e-6 + 2.6*tper
 * step cap: a 500th of the period, from 2 ns to 10 ns; at 50 pA a cap of 67 ns stopped
-* seed 1 at tt with "timestep too small" on VREF in a dump, and 10 ns ran it through
+* seed 1 at tt with "timestep too small" on VREF in a dump, and 10 ns ran it through; on
+* the 50 fF core a cap of 400 ns stopped seeds 1 and 2 at tt the same way, and 40 ns
+* moved VINT at the dumps' start by up to 0.65 mV (tt, 50 pA)
 let tstep = tper/500
 if tstep < 2e-9
   let tstep = 2e-9
@@ -109,6 +114,7 @@ let tq1 = -1
 let tq2 = -1
 let tpf = -1
 let vth = -1
+let vth_late = -1
 let vover = -1
 meas tran tar when v(xpix.phi_a)=$&vh rise=1 td=$&tw
 meas tran taf when v(xpix.phi_a)=$&vh fall=1 td=$&tw
@@ -116,9 +122,16 @@ meas tran tp1 when v(pulse)=$&vh rise=1 td=$&tw
 meas tran tq1 when v(pulse)=$&vh fall=1 td=$&taf
 meas tran tq2 when v(pulse)=$&vh fall=2 td=$&taf
 meas tran tpf when v(xpix.phi_p)=$&vh fall=2 td=$&tw
+* Vth once, settled, before the first dump: through INIT PHI_P is high and plate A
+* has sat on VTH since time zero, so the DAC carries no recharge there
 let vthv = v(vref) - v(xpix.vth)
+let tset = t_init - 20e-9
+let pset = 0
+meas tran vth find vthv at=$&tset
+meas tran pset find v(xpix.phi_p) at=$&tset
+* the late reading, 20 ns before the first counted dump's PHI_P fall, for the recharge
 let tvth = tpf - 20e-9
-meas tran vth find vthv at=$&tvth
+meas tran vth_late find vthv at=$&tvth
 let vdiff = v(xpix.vint) - v(vref)
 meas tran vover max vdiff from=$&tw to=$&tstop
 * where each dump starts: the frame-start dump, and the first counted one
@@ -127,8 +140,12 @@ let vdump = 0
 meas tran vstart find vdiff at=$&tar
 meas tran vdump find vdiff at=$&tp1
 
-if tar <= tw or taf <= tar or tp1 <= taf or tq1 <= tp1 or tq2 <= tq1 or tpf <= taf or vth <= 0
+if tar <= tw or taf <= tar or tp1 <= taf or tq1 <= tp1 or tq2 <= tq1 or tpf <= taf or vth <= 0 or vth_late <= 0
   echo "frame_start: frame-start dump, two counted pulses or Vth not found"
+  let fails = fails + 1
+end
+if pset < vh
+  echo "frame_start: PHI_P low at the settled Vth reading"
   let fails = fails + 1
 end
 
@@ -144,13 +161,15 @@ if vint_over_mv < 0
   let vint_over_mv = 0
 end
 let vth_mv = vth*1e3
+let vth_late_mv = vth_late*1e3
+let vth_recharge_mv = vth_late_mv - vth_mv
 let t0_us = t0*1e6
 let first_us = first*1e6
 let second_us = second*1e6
 let init_to_dump_end_ns = (taf - t_init)*1e9
 let vint_start_dump_mv = vstart*1e3
 let vint_first_dump_mv = vdump*1e3
-print cint_ff vth_mv t0_us first_us second_us second_ratio init_to_dump_end_ns
+print cint_ff vth_mv vth_late_mv vth_recharge_mv t0_us first_us second_us second_ratio init_to_dump_end_ns
 print vint_start_dump_mv vint_first_dump_mv
 if fails > 0
   echo "frame_start: $&fails measurements failed"
