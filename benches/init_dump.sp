@@ -68,10 +68,14 @@ let tinit = 2e-6
 let dl = vector(6)
 
 * ----- the dump without INIT ---------------------------------------------------
-* 2.6 us after INIT's fall holds the frame start and one period (at most 1.26 us,
-* 60 fF x 0.21 V at 10 nA) at every corner
-let tstop = tinit + 2.6e-6
-tran 2n $&tstop
+* 2.0 us after INIT's fall holds the frame start (under 0.3 us) and a first period of up
+* to 1.4 T0 (T0 at most 1.18 us, 56 fF x 0.21 V at 10 nA; Cint is 54.5 fF at ss) at
+* every corner, and stops before the second counted dump at tt
+let tstop = tinit + 2.0e-6
+* maximum step 25.2 ns (a 50th of a 60 fF period): the ramps and INIT take long steps,
+* the dumps' edges set their own (a 2 ns cap everywhere took 6.6 CPU-minutes at tt)
+let tmax = 25.2e-9
+tran 2n $&tstop 0 $&tmax
 let vh = v(vdd)[length(v(vdd))-1]/2
 let tpf = -1
 let tar = -1
@@ -118,7 +122,7 @@ foreach c 0 1 2 3 4 5
   alterparam tend = $&tend
   reset
   let tstop = tend + 600e-9
-  tran 2n $&tstop
+  tran 2n $&tstop 0 $&tmax
   let vh = v(vdd)[length(v(vdd))-1]/2
   let np = length(time)
   let t1 = -1
