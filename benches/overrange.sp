@@ -46,11 +46,13 @@ set k = 0
 foreach ival 5e-9 1e-8 2e-8 3e-8 4e-8
   alterparam idet = $ival
   reset
-  * a period of 60 fF x 67 mV by hand, and never less than 0.6 us, longer than the
-  * saturated period of any corner, so that pulse 7 always comes
+  * a period of 60 fF x 67 mV by hand (the margin over the largest Cint, 54.5 fF at ss,
+  * covers the dump), and never less than 0.5 us, longer than the saturated period of
+  * any corner (the one-shot bench's lowest top rate, 2.14 MHz, is 0.47 us), so that
+  * pulse 7 always comes
   let tper = 60e-15*0.067/($ival + 50e-12)
-  if tper < 0.6e-6
-    let tper = 0.6e-6
+  if tper < 0.5e-6
+    let tper = 0.5e-6
   end
   let tstop = t_init + 0.5e-6 + 7.5*tper
   tran 2n $&tstop
