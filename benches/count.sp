@@ -7,7 +7,7 @@ count: count-rate error at 10 nA, code 27, after two-point calibration at 0.5 an
 * counted pulses 3 to 5, a chopper pair that starts in the state printed. Cint is the
 * capacitance between a second core's VINT and IN pins (.ac at 1 MHz, VINT driven, IN
 * held). err_pct is the absolute error at 10 nA after the two-point calibration;
-* V(IN) - VREF at PHI_D's fall is the mean of dumps 3 and 4.
+* V(IN) - VREF at PHI_D's fall is the mean of counted dumps 3 and 4 (PHI_D's falls 4 and 5, after the frame-start dump).
 .include cells/ctia.spice
 .include cells/core.spice
 .include cells/pixel.spice

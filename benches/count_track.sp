@@ -7,8 +7,8 @@ count_track: tracking error at IN and count-rate error at 0.5, 1, 2, 5 and 10 nA
 * is two periods, counted pulses 3 to 5, a chopper pair that starts in the state
 * printed. Cint is the capacitance between a second core's VINT and IN pins (.ac at
 * 1 MHz, VINT driven, IN held). Vth is read once, settled, before the first dump
-* (below). ein_mv_X is V(IN) - VREF at PHI_D's fall, the mean of dumps 4 and 5
-* (a chopper pair, DR-14), as the packet sees it when B leaves IN. err_pct_X is the absolute rate error
+* (below). ein_mv_X is V(IN) - VREF at PHI_D's fall, the mean of counted dumps 3 and 4
+* (PHI_D's falls 4 and 5 after the frame-start dump, a chopper pair, DR-14), as the packet sees it when B leaves IN. err_pct_X is the absolute rate error
 * at each current after the two-point calibration at 0.5 and 2 nA (zero there by
 * construction); err_max_pct is the largest of them, ein_max_mv the largest |ein_mv_X|. A current whose pulses, Vth or
 * PHI_D falls are not found gives no figure.
