@@ -135,7 +135,7 @@ set vdd_s = "$&vdd_v"
 let vh = vdd_v/2
 let tinit = 0.3e-6
 let tinit_e = tinit + 2e-9
-let tgate = tinit + 0.6e-6
+let tgate = tinit + 0.5e-6
 let tgate_e = tgate + 2e-9
 let iin = @idet[dc]
 let cother = @cdet[capacitance] + @cpad[capacitance]
@@ -169,13 +169,15 @@ alter rinito = 1e-3
 alter rinith = 1e12
 
 * ----- frame start and two counted dumps, one chopper cycle -------------------
-* INIT falls at 0.3 us; the trigger is let through 0.6 us later, after the
-* frame-start dump. With T = Cint x Vth (by hand) / I, LATE rises 1.75 T and 0.1 us
+* INIT falls at 0.3 us; the trigger is let through 0.5 us later, after the
+* frame-start dump (PHI_A falls 0.39 to 0.70 us after INIT's fall at the five corners,
+* and VINT must be 2 mV or more below VREF at the gate). With T = Cint x Vth (by hand) / I, LATE rises 1.75 T and 0.1 us
 * after INIT's fall: after trigger 1, which comes within 1.5 T of the frame-start dump,
 * and before trigger 3, 2 T after trigger 1 (the chopper's two states alternate their
 * periods by up to half a period, seed 25 at tt, but a pair adds up to 2 T). The run
-* stops at trigger 3, the first in trigger 1's state after LATE (a breakpoint on
-* STOPF); its length, 4 T and 0.25 us, only bounds it.
+* stops just after trigger 3, the first in trigger 1's state after LATE (a breakpoint
+* on STOPF at 95 % of VDD, a few ns past the trigger's mid-point, so that the
+* waveform holds trigger 3); its length, 4 T and 0.25 us, only bounds it.
 let cint = $cint_s*1e-15
 let tper = cint*vth_hand/iin
 let tlate = tinit + 0.1e-6 + 1.75*tper
@@ -184,7 +186,8 @@ let tstop = tinit + 0.25e-6 + 4*tper
 alter @vinit[pwl] = [ 0 $&vdd_v $&tinit $&vdd_v $&tinit_e 0 ]
 alter @vgate[pwl] = [ 0 0 $&tgate 0 $&tgate_e 1 ]
 alter @vlate[pwl] = [ 0 0 $&tlate 0 $&tlate_e 1 ]
-stop when v(stopf) > $&vh
+let vstop = 0.95*vdd_v
+stop when v(stopf) > $&vstop
 tran 5n $&tstop
 delete all
 let vh = $vdd_s/2
@@ -207,7 +210,9 @@ if t2 > td2
   let td3 = t2 + 200e-9
 end
 meas tran t3 when v(trig)=$&vh rise=1 td=$&td3
-if fs_af > tgate - 150e-9 or t1 < tgate + 50e-9 or t2 <= t1 or t1 >= tlate or t3 <= tlate
+meas tran vgate_d find v(vint) at=$&tgate
+meas tran vgate_r find v(vref) at=$&tgate
+if fs_af > tgate - 50e-9 or vgate_d - vgate_r > -2e-3 or t2 <= t1 or t1 >= tlate or t3 <= tlate
   echo "packet: frame-start dump before the gate, or three triggers after it, not found"
   set packet_ok = 0
   let t1 = tgate + 100e-9

@@ -202,3 +202,86 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - medium
      - The flow writes the netlist under ``build/`` in every run; nothing generated is committed.
      - Not yet covered (step 3).
+
+Review of the corners work
+==========================
+
+The corners work was reviewed on the landed design (commit 24e3cde) by runs (a clean-clone CI run, a pixel
+transient read as waveforms, single benches) and by a reading of the benches against the specification's rows.
+Figures are from the clean-clone CI run of @CI@ unless a figure names another run; before-and-after figures of
+each bench changed are in the notes on CI time and on the packet bench's one pass.
+
+.. list-table:: Findings of the review of the corners work, fixes and tests
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - R
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - 1
+     - ``charge_sigma`` had no value: 5 of 150 packet runs found no operating point for the Cint .ac, taken with
+       the one-shot in a started frame, whose bistables have no DC state there.
+     - high
+     - The .ac holds the one-shot's INIT high on a net of its own (the core's INIT low, S_R open), the state the
+       count bench's .ac uses; one drive level. The bench also runs in one pass: an ideal comparator on the
+       one-shot's COMP input puts each trigger where VINT reaches VREF (the two-pass bench's prediction had put
+       triggers 2 and 3 up to 39 mV above it), and the run stops at trigger 3.
+     - Two-pass bench with the new .ac, 30 seeds at tt: q_fc within 0.021 % of before in 27 seeds, 0.038 to
+       0.052 % in three (the old placement's residual times a Cint that INIT's chopper state moves by 0.38 fF).
+       One pass at VREF: -0.31 to +0.39 % seed by seed, sigma/mean 0.754 to 0.788 % (the repaired placement, with
+       both benches' figures in the note). CI: @R1@
+   * - 2
+     - Cint on the extracted core was 56.6 fF at tt (51.6 fF ff, 61.6 fF ss), 13 % over the specification's 50 fF:
+       the units were sized from the area term alone.
+     - high
+     - Cint's and Creset/CDS's eight cap_cmim units at 2.70 um in ``ctia.spice`` and the layout script; the script
+       places the buses from the kit PCell's own plate extents; PB's column trim retuned to -0.6 um.
+     - Count bench's .ac: 50.12 fF at tt (0.24 % over 50 fF), 54.48 / 54.50 fF at ss, 45.75 / 45.77 fF at ff
+       (``signoff sim``). @R2@
+   * - 3
+     - CI took 5,119 s, and 6,139 s in the review's clean-clone run: 677 CPU-minutes, the count bench's
+       ``tran 2n`` capping its step through ramps of up to 23 us.
+     - high
+     - count and count_track: a 20 ns cap, the second core out of the transients, run lengths from the measured
+       Cint and Vth; packet in one pass stopped at its last trigger; init_dump and overrange shorter; frame_start
+       unchanged (every larger step moved a figure). No row, sample, corner or current dropped.
+     - @R3@
+   * - 4
+     - The project rows ``frame_pair``, ``frame_vint``, ``frame_dark_pair``, ``noise_saturation``,
+       ``charge_match`` and the crossings items each had three recorded attempts.
+     - medium
+     - No more work on them before the specification is built; each stays on the pending list with its figure.
+     - Pending list, reasons checked against this run: @R4@
+   * - 5
+     - ``count``, ``count_track`` and ``frame_start`` read Vth just before PHI_P's fall at each current, so a plate
+       A left short by the DAC's recharge lowers the reference with the rate, and the error hides.
+     - medium
+     - Vth read once, 10 to 20 ns before INIT's fall (PHI_P high, VTH settled through INIT; the run fails if PHI_P
+       is low there), used in every reference; the late reading printed beside it with their difference.
+     - At tt the recharge difference is -0.036, -0.051 and -0.091 mV at 0.5, 2 and 10 nA (count) and about
+       -0.1 mV at 10 nA (frame_start); count.err_pct 0.986 to 0.969 % at tt with the settled reference. @R5@
+   * - 6
+     - No row judged the DAC's level: a crossed coarse line (code 27 at 159 mV) passed every row, since the count
+       reads the level back into its own reference.
+     - high
+     - Rows ``dac_error`` (``dac6.err_mv_max`` at most 2.5 mV, half a code, every code and corner) and ``dac_inl``
+       (at most 0.5 mV); the crossings configuration has them too. Planted fault: groups 2 and 3's coarse lines
+       crossed.
+     - @R6@
+   * - 7
+     - ``startup`` timed the current against its own final value, so a reference stuck at leakage (78 pA at
+       ss_cold with the start-up leg cut) read as started.
+     - high
+     - The running current comes from an operating point held in the running state; a run whose final current is
+       more than 2 % from it prints no time (both start-up rows). The start-up fault is planted for both rows.
+     - @R7@
+   * - 8
+     - ``loop`` took 180 deg plus T's phase without checking T's sign or the operating point, so swapped OTA
+       inputs could print about 270 deg.
+     - medium
+     - Each state fails if T's phase at 10 kHz is more than 45 deg from 0, if its margin comes out above 180 deg,
+       or if VINT is more than 5 mV from its set point.
+     - At tt: VINT within 0.82 mV of its set point, T's phase at 10 kHz 22.8 deg, margin 64.8 deg; swapped OTA
+       inputs fail the bench (a trial on the schematic, not kept as a planted fault). @R8@
