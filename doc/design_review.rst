@@ -208,7 +208,7 @@ Review of the corners work
 
 The corners work was reviewed on the landed design (commit 24e3cde) by runs (a clean-clone CI run, a pixel
 transient read as waveforms, single benches) and by a reading of the benches against the specification's rows.
-Figures are from the clean-clone CI run of @CI@ unless a figure names another run; before-and-after figures of
+Figures are from the clean-clone CI run of 991e182 unless a figure names another run; before-and-after figures of
 each bench changed are in the notes on CI time and on the packet bench's one pass.
 
 .. list-table:: Findings of the review of the corners work, fixes and tests
@@ -239,7 +239,7 @@ each bench changed are in the notes on CI time and on the packet bench's one pas
      - Cint's and Creset/CDS's eight cap_cmim units at 2.70 um in ``ctia.spice`` and the layout script; the script
        places the buses from the kit PCell's own plate extents; PB's column trim retuned to -0.6 um.
      - Count bench's .ac: 50.12 fF at tt (0.24 % over 50 fF), 54.48 / 54.50 fF at ss, 45.75 / 45.77 fF at ff
-       (``signoff sim``). @R2@
+       (``signoff sim``); ``cap_match`` (core configuration) 0.063 to 0.158 % at the five corners; every row ran on this core in the CI run.
    * - 3
      - CI took 5,119 s, and 6,139 s in the review's clean-clone run: 677 CPU-minutes, the count bench's
        ``tran 2n`` capping its step through ramps of up to 23 us.
@@ -247,13 +247,13 @@ each bench changed are in the notes on CI time and on the packet bench's one pas
      - count and count_track: a 20 ns cap, the second core out of the transients, run lengths from the measured
        Cint and Vth; packet in one pass stopped at its last trigger; init_dump and overrange shorter; frame_start
        unchanged (every larger step moved a figure). No row, sample, corner or current dropped.
-     - @R3@
+     - CI run of 46068b6: 4,201 s and 481 CPU-minutes (packet 194, frame_start 139, count 46; table in the note on CI time); CI run of 991e182: @WALL@. Over the 40 minutes asked for: listed (``ci_time``).
    * - 4
      - The project rows ``frame_pair``, ``frame_vint``, ``frame_dark_pair``, ``noise_saturation``,
        ``charge_match`` and the crossings items each had three recorded attempts.
      - medium
      - No more work on them before the specification is built; each stays on the pending list with its figure.
-     - Pending list, reasons checked against this run: @R4@
+     - Pending list, reasons checked against this run: ``frame_pair`` 18 of 60 seeds over 5 % (up to 8.70 %), ``frame_vint`` 58 of 60 over 50 mV (up to 84.0 mV), ``frame_dark_pair`` 9.4 to 19.8 %, ``noise_saturation`` 6 at ff_hot, ``charge_match`` 1.33 % at tt; the crossings items are not rerun on the 50 fF core (listed).
    * - 5
      - ``count``, ``count_track`` and ``frame_start`` read Vth just before PHI_P's fall at each current, so a plate
        A left short by the DAC's recharge lowers the reference with the rate, and the error hides.
@@ -261,7 +261,7 @@ each bench changed are in the notes on CI time and on the packet bench's one pas
      - Vth read once, 10 to 20 ns before INIT's fall (PHI_P high, VTH settled through INIT; the run fails if PHI_P
        is low there), used in every reference; the late reading printed beside it with their difference.
      - At tt the recharge difference is -0.036, -0.051 and -0.091 mV at 0.5, 2 and 10 nA (count) and about
-       -0.1 mV at 10 nA (frame_start); count.err_pct 0.986 to 0.969 % at tt with the settled reference. @R5@
+       -0.1 mV at 10 nA (frame_start); count.err_pct 0.986 to 0.969 % at tt with the settled reference. CI: over the count and count_track runs the difference at 10 nA is -0.067 to -0.125 mV, over frame_start's runs -0.027 to -0.161 mV, all under a thirtieth of a code (5 mV).
    * - 6
      - No row judged the DAC's level: a crossed coarse line (code 27 at 159 mV) passed every row, since the count
        reads the level back into its own reference.
@@ -269,14 +269,14 @@ each bench changed are in the notes on CI time and on the packet bench's one pas
      - Rows ``dac_error`` (``dac6.err_mv_max`` at most 2.5 mV, half a code, every code and corner) and ``dac_inl``
        (at most 0.5 mV); the crossings configuration has them too. Planted fault: groups 2 and 3's coarse lines
        crossed.
-     - @R6@
+     - CI: ``dac_error`` 0.22 to 0.43 mV at the five corners; ``dac_inl`` at most 0.006 mV (read as printed); the crossed coarse line is caught by ``dac_error`` at 40.1 to 40.2 mV at every corner.
    * - 7
      - ``startup`` timed the current against its own final value, so a reference stuck at leakage (78 pA at
        ss_cold with the start-up leg cut) read as started.
      - high
      - The running current comes from an operating point held in the running state; a run whose final current is
        more than 2 % from it prints no time (both start-up rows). The start-up fault is planted for both rows.
-     - @R7@
+     - CI: the start-up fault is caught by both rows (4 of 10 runs print no time, each row); without it ``startup`` is 0.41 to 2.45 us and ``startup_zero`` 0.13 to 4.30 us.
    * - 8
      - ``loop`` took 180 deg plus T's phase without checking T's sign or the operating point, so swapped OTA
        inputs could print about 270 deg.
@@ -284,4 +284,4 @@ each bench changed are in the notes on CI time and on the packet bench's one pas
      - Each state fails if T's phase at 10 kHz is more than 45 deg from 0, if its margin comes out above 180 deg,
        or if VINT is more than 5 mV from its set point.
      - At tt: VINT within 0.82 mV of its set point, T's phase at 10 kHz 22.8 deg, margin 64.8 deg; swapped OTA
-       inputs fail the bench (a trial on the schematic, not kept as a planted fault). @R8@
+       inputs fail the bench (a trial on the schematic, not kept as a planted fault). CI: margin 62.5 to 68.2 deg at the five corners, no guard failed.

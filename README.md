@@ -30,31 +30,33 @@ A 10-bit ripple counter with an overflow flag counts the pulses and turns into a
 ## 1. Results
 
 The table gives each row of the specification with its worst figure over the corners that the row names. The core
-(CTIA and comparator) is drawn (`layout/core.py`, 928.0 um2 against the plan's 850 um2 since the OTA's mirror chopper; listed) and every bench that holds it
-simulates its extraction (capacitance only); bias_ref, dac6 and the one-shot are still schematics with wire-load
-estimates between the blocks. Figures marked CI come from `.ci/run` on a fresh clone of commit 7cc9e25 (`signoff run
-signoff/pixel.toml`, run by `make test`, 5,119 s), whose circuits and benches this revision keeps; the others from
-`signoff sim signoff/pixel.toml BENCH --corner ...` on the netlists of their time, as named. Open rows are listed in `signoff/pending`.
+(CTIA and comparator) is drawn (`layout/core.py`; its box is 928.0 um2 against the plan's 850 um2 since the OTA's
+mirror chopper, listed) and every bench that holds it simulates its extraction (capacitance only); bias_ref, dac6
+and the one-shot are still schematics with wire-load estimates between the blocks. Cint's and Creset/CDS's units are
+sized so that the extracted core holds 50.1 fF between VINT and IN at tt (54.5 fF at ss, 45.8 fF at ff; the count
+bench's .ac). Figures come from `.ci/run` on a fresh clone of commit 991e182 (`signoff run signoff/pixel.toml`, run
+by `make test`, @WALL@); the open rows are listed in `signoff/pending`.
 
 | row | limit | figure, worst corner | bench | state |
 |---|---|---|---|---|
-| count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | 1.11 % at ss_cold (0.82 % at tt, 0.54 to 1.11 % over five), CI | `count`, five corners | met, extracted core; stretch missed at ss_cold |
-| ENC estimate with the detector load | <= 800 e- rms | 437 e- at ss_hot (370 to 437 e- over five), CI | `noise` | met, extracted core |
-| stretch: ENC estimate at typical | <= 400 e- rms | 397 e- at tt, CI | `noise`, tt | met, extracted core |
-| CTIA phase margin with the detector load | >= 55 deg | 62.7 deg at ff_cold (62.7 to 68.4 deg over five), CI | `loop`, five corners | met, extracted core |
-| reference start-up, 1 us and 100 us ramps | <= 20 us | 8.9 us at ss_cold (1 us ramp), CI | `startup`, five corners | met |
-| pixel power at 1 nA, DAC string included | <= 12 uW | 9.23 uW at tt, counter not included, CI | `power`, tt | met, counter open |
-| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 0.73 % tt, 0.83 % ss_cold, 0.87 % ss_hot, 0.75 % ff_cold, 0.74 % ff_hot, from the q_fc each of the 150 CI runs printed; the row itself has no value in CI, since 5 runs' first Cint .ac level found no operating point and ngspice's error marks the run failed | `packet`, 30 seeds a corner | listed: the bench's .ac |
+| count-rate error at 10 nA, code 27, after calibration at 0.5 and 2 nA | <= 2 % (stretch 1 %) | 1.31 % at ss_cold (0.64 to 1.31 % over five; 0.97 % at tt) | `count`, five corners | met; stretch missed at ss_cold |
+| ENC estimate with the detector load | <= 800 e- rms | 415 e- at ss_hot (353 to 415 e- over five) | `noise` | met |
+| stretch: ENC estimate at typical | <= 400 e- rms | 378 e- at tt | `noise`, tt | met |
+| CTIA phase margin with the detector load | >= 55 deg | 62.5 deg at ff_cold (62.5 to 68.2 deg over five) | `loop`, five corners | met |
+| reference start-up, 1 us and 100 us ramps | <= 20 us | 2.45 us at ss_cold (1 us ramp) | `startup`, five corners | met |
+| pixel power at 1 nA, DAC string included | <= 12 uW | 9.24 uW at tt, counter not included | `power`, tt | met, counter open |
+| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | @SIG@ | `packet`, 30 seeds a corner | @SIGSTATE@ |
 | model against transistors, counts per pC | <= 3 % | not built | `model` | open |
 | counter function, flow slack and DRC | 0 failures, >= 0 ns, 0 | not built | `counter`, `flow` | open |
 
 The core's own configuration, `signoff/core.toml`, passes: DRC with no error, LVS matched, and Creset/CDS against
-Cint within 0.016 to 0.325 % at the five corners (row `cap_match`, at most 0.5 %); its planted layout fault (one
-Creset unit on Cint's plate) reads 23.6 to 24.0 % and is caught.
+Cint within 0.063 to 0.158 % at the five corners (row `cap_match`, at most 0.5 %); its planted layout fault (one
+Creset unit on Cint's plate) is caught. The pixel's four planted faults are caught: the noise bench's DC path
+removed, the reference's start-up leg cut (by both start-up rows), and a crossed DAC coarse line (by `dac_error`).
 
 The project adds rows of its own for the design review's tests (`doc/design_review.rst` gives each with its result):
-the noise bench's guards (`noise_setpoint`, `noise_saturation`, `chopper_vds`), the DAC's output resistance
-(`dac_rout`), the one-shot's dump, highest rate, t_P,min and phase overlaps (`dump_min`, `dump_max`, `rate_max`,
+the noise bench's guards (`noise_setpoint`, `noise_saturation`, `chopper_vds`), the DAC's output resistance, level and INL
+(`dac_rout`, `dac_error`, `dac_inl`), the one-shot's dump, highest rate, t_P,min and phase overlaps (`dump_min`, `dump_max`, `rate_max`,
 `tpmin`, `phase_overlap`), the comparator's delay, the reference's supply change and its start from the zero state
 (`iref_supply`, `startup_zero`), the switches' R_on at 0.70 V (`chopper_ron`, `switch_ron`), INIT rising into a dump
 (`init_*`), the count over 0.5 to 10 nA and at code 0 (`count_linearity`, `count_code0`), the packet against the

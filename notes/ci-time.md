@@ -58,3 +58,25 @@ init_dump: a 25.2 ns cap in place of 2 ns, and the run without INIT 2.0 us after
 
 ## packet
 In its own note (the note on the packet bench's one pass): 54.4 to 25.5 CPU-minutes for 30 seeds at tt.
+
+## CPU tables of the clean-clone CI runs
+CI run of 46068b6 (`../shared/tools/ci-local`, 4,201 s wall; the tool reads each run's time from its run folder):
+
+| bench | runs | CPU min | longest run, min |
+|---|---|---|---|
+| packet | 150 | 193.7 | 1.7 (ss_hot seed 15) |
+| frame_start | 66 | 139.3 | 3.2 (tt, 50 pA, seed 3) |
+| count | 6 | 45.9 | 8.0 (ss_cold) |
+| init_dump | 5 | 24.5 | 5.2 (ff_cold) |
+| count_track | 2 | 24.3 | 12.4 (ss_cold) |
+| overrange | 1 | 17.7 | 17.7 (tt) |
+| oneshot | 5 | 17.1 | 3.7 (ff_hot) |
+| charge_match | 1 | 9.7 | 9.7 (tt) |
+| power, dac6, loop, startup, comparator, noise, ron, bias_ref | 41 | 9.0 | 2.8 (power, tt) |
+| total | | 481.0 | |
+
+Against 677 CPU-minutes in the review's run of 24e3cde: packet 250 to 194, count 128 to 46, count_track 60 to 24,
+init_dump 32 to 25, overrange 21 to 18; frame_start unchanged. overrange's single run started 51 minutes in and
+ran alone for its last 10 minutes; the configuration now lists the rows of overrange, oneshot and init_dump before
+the other project rows. 481 CPU-minutes on 8 cores is 60 minutes at best, so the 40 minutes are not reached
+without a cheaper packet or frame-start transient (each is some 1,100 accepted points a dump); listed as ci_time.
