@@ -56,6 +56,18 @@ Seed 25 stopped at trigger 2 in that run (its periods alternate by about half a 
 set from the nominal period came too early); the stop then took trigger 1's chopper state, and the same deck gave
 10.9316 fC (two-pass: 10.9343 fC).
 
+## Eleven void runs in the first CI run of the one pass (46068b6)
+Seen: 9 runs (ff_cold, ff_hot and ss_hot) printed q_fc but their measure of VINT at trigger 3 found nothing, and
+seed 25 at ff_cold and ff_hot gave no packet.
+Cause: the run stopped at the first time point past trigger 3's mid-point, and the trigger's time, printed to six
+digits, could fall just past the last point; seed 25 at ff reached VREF 18 ns after the gate (0.6 us after INIT's
+fall), inside the 50 ns the check asked for.
+Fix: the run stops where the trigger passes 95 % of VDD, a few ns later; the gate opens 0.5 us after INIT's fall
+(PHI_A's fall of the frame-start dump comes 0.39 to 0.70 us after it over the five corners, in that run) and the check asks
+for VINT at least 2 mV below VREF at the gate. The CI run's decks of seed 25 at ff_cold, seed 4 at ss_hot, seed 3
+at ff_hot and seed 1 at tt, so changed, printed q_fc with every measure found (9.8608, 11.8956, 9.7133 and
+10.6982 fC; seed 1 at tt 0.002 % below the run before).
+
 ## Seed by seed, tt
 | seed | two passes, fC | .ac in INIT, two passes | change % | one pass at VREF | change % | two passes' triggers, mV |
 |---|---|---|---|---|---|---|
