@@ -231,7 +231,7 @@ each bench changed are in the notes on CI time and on the packet bench's one pas
      - Two-pass bench with the new .ac, 30 seeds at tt: q_fc within 0.021 % of before in 27 seeds, 0.038 to
        0.052 % in three (the old placement's residual times a Cint that INIT's chopper state moves by 0.38 fF).
        One pass at VREF: -0.31 to +0.39 % seed by seed, sigma/mean 0.754 to 0.788 % (the repaired placement, with
-       both benches' figures in the note). CI: @R1@
+       both benches' figures in the note). CI: 150 of 150 runs print q_fc; ``charge_sigma`` is met, sigma/mean 0.789 % tt, 0.846 % ss_cold, 0.873 % ss_hot, 0.744 % ff_cold, 0.751 % ff_hot.
    * - 2
      - Cint on the extracted core was 56.6 fF at tt (51.6 fF ff, 61.6 fF ss), 13 % over the specification's 50 fF:
        the units were sized from the area term alone.
@@ -247,7 +247,7 @@ each bench changed are in the notes on CI time and on the packet bench's one pas
      - count and count_track: a 20 ns cap, the second core out of the transients, run lengths from the measured
        Cint and Vth; packet in one pass stopped at its last trigger; init_dump and overrange shorter; frame_start
        unchanged (every larger step moved a figure). No row, sample, corner or current dropped.
-     - CI run of 46068b6: 4,201 s and 481 CPU-minutes (packet 194, frame_start 139, count 46; table in the note on CI time); CI run of 991e182: @WALL@. Over the 40 minutes asked for: listed (``ci_time``).
+     - CI run of 46068b6: 4,201 s and 481 CPU-minutes (packet 194, frame_start 139, count 46; table in the note on CI time); CI run of 991e182: 3,980 s, SIGNOFF OPEN with every open item listed. Over the 40 minutes asked for: listed (``ci_time``).
    * - 4
      - The project rows ``frame_pair``, ``frame_vint``, ``frame_dark_pair``, ``noise_saturation``,
        ``charge_match`` and the crossings items each had three recorded attempts.

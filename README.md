@@ -35,7 +35,7 @@ mirror chopper, listed) and every bench that holds it simulates its extraction (
 and the one-shot are still schematics with wire-load estimates between the blocks. Cint's and Creset/CDS's units are
 sized so that the extracted core holds 50.1 fF between VINT and IN at tt (54.5 fF at ss, 45.8 fF at ff; the count
 bench's .ac). Figures come from `.ci/run` on a fresh clone of commit 991e182 (`signoff run signoff/pixel.toml`, run
-by `make test`, @WALL@); the open rows are listed in `signoff/pending`.
+by `make test`, 3,980 s, SIGNOFF OPEN with every open item listed); the open rows are listed in `signoff/pending`.
 
 | row | limit | figure, worst corner | bench | state |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ by `make test`, @WALL@); the open rows are listed in `signoff/pending`.
 | CTIA phase margin with the detector load | >= 55 deg | 62.5 deg at ff_cold (62.5 to 68.2 deg over five) | `loop`, five corners | met |
 | reference start-up, 1 us and 100 us ramps | <= 20 us | 2.45 us at ss_cold (1 us ramp) | `startup`, five corners | met |
 | pixel power at 1 nA, DAC string included | <= 12 uW | 9.24 uW at tt, counter not included | `power`, tt | met, counter open |
-| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | @SIG@ | `packet`, 30 seeds a corner | @SIGSTATE@ |
+| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 0.87 % at ss_hot (0.789 % tt, 0.846 % ss_cold, 0.873 % ss_hot, 0.744 % ff_cold, 0.751 % ff_hot); 150 of 150 runs print their packet | `packet`, 30 seeds a corner | met |
 | model against transistors, counts per pC | <= 3 % | not built | `model` | open |
 | counter function, flow slack and DRC | 0 failures, >= 0 ns, 0 | not built | `counter`, `flow` | open |
 

@@ -80,3 +80,21 @@ init_dump 32 to 25, overrange 21 to 18; frame_start unchanged. overrange's singl
 ran alone for its last 10 minutes; the configuration now lists the rows of overrange, oneshot and init_dump before
 the other project rows. 481 CPU-minutes on 8 cores is 60 minutes at best, so the 40 minutes are not reached
 without a cheaper packet or frame-start transient (each is some 1,100 accepted points a dump); listed as ci_time.
+
+CI run of 991e182 (3,980 s wall, exit 0, SIGNOFF OPEN; this machine's load alone):
+
+| bench | runs | CPU min | longest run, min |
+|---|---|---|---|
+| packet | 150 | 184.8 | 1.7 (tt seed 13) |
+| frame_start | 66 | 153.0 | 5.0 (ss_cold, 50 pA, seed 2) |
+| count | 6 | 55.7 | 10.2 (ss_cold) |
+| init_dump | 5 | 27.5 | 6.0 (ff_cold) |
+| count_track | 2 | 21.8 | 11.2 (ss_cold) |
+| overrange | 1 | 19.1 | 19.1 (tt) |
+| oneshot | 5 | 17.4 | 4.0 (ff_hot) |
+| charge_match | 1 | 8.4 | 8.4 (tt) |
+| dac6, power, loop, startup, comparator, noise, ron, bias_ref | 41 | 12.6 | 3.8 (power, tt) |
+| total | | 500.2 | |
+
+Starting the long single runs early took 221 s off the wall time; the CPU total is within the machine's spread of
+the run before.
