@@ -1,6 +1,6 @@
 # One-shot: a dump shorter than its own phase delays at ss_cold
 
-The CI run of stop 11 found no frame-start dump at ss_cold on seed 4 of the frame-start rows (10 nA, code 27):
+A CI run found no frame-start dump at ss_cold on seed 4 of the frame-start rows (10 nA, code 27):
 PULSE rose 11 ns into PHI_A of the frame-start dump, so the bench found that dump counted and printed no figure.
 The packet bench's seed 4 at ss_cold failed the same way.
 
