@@ -2,11 +2,13 @@ startup: reference start-up time after the supply reaches 1.08 V
 * ------------------------------------------------------------------------------
 * startup.sp : bias_ref start-up from a supply ramp
 * ------------------------------------------------------------------------------
-* Supply ramps from 0 to {vdd} in {ramp} (1 us or 100 us); tran with uic, all nodes at 0. The reference current is
-* the VBN copy in a unit NMOS held at 0.6 V. t_us: from VDD crossing 1.08 V to the copy entering, and staying in,
-* 2 % of its final value (DR-9), and the final value must lie within 2 % of the running current, the copy's
-* current in an operating point at the full supply held in the running state. iref_ua: the final copy. The supply sensitivity is
-* the bias_ref bench's (DR-9). The lines carry the pixel's load (10 unit gates on VBN and VBP,
+* Supply ramps from 0 to {vdd} in {ramp} (1 us or 100 us); tran with uic, every node of the timed reference at 0.
+* The reference current is the VBN copy in a unit NMOS held at 0.6 V. t_us: from VDD crossing 1.08 V to the copy
+* entering, and staying in, 2 % of its final value (DR-9), and the final value must lie within 2 % of the running
+* current. irun_ua, the running current, is the copy of a third bias_ref on a steady supply, whose lines alone carry
+* the .nodeset of the running state: ngspice takes .nodeset values as the initial voltages of tran uic, so a
+* .nodeset on the timed reference's lines would start it seeded rather than from zero. iref_ua: the final copy.
+* The supply sensitivity is the bias_ref bench's (DR-9). The lines carry the pixel's load (10 unit gates on VBN and VBP,
 * 5 cascode gates on VCN and VCP).
 * t_zero_us: a second bias_ref on the same supply has its lines held at the zero-current state (VBN and VCN at VSS,
 * VBP and VCP at VDD) by bench switches until 1 us after the ramp's end, which stands for a zero state that leakage
@@ -14,8 +16,8 @@ startup: reference start-up time after the supply reaches 1.08 V
 * staying in, 2 % of the first copy's final current. Without a working start-up leg the ramp's own displacement
 * currents can start the multiplier (7 us at tt in a trial with the leg cut), so the ramp case alone cannot show it.
 
-* the DC value serves the running state's operating point; the transient follows the ramp
-Vdd   vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* 0 V in the operating point and at the start of the transient; the ramp follows
+Vdd   vdd 0 pwl(0 0 {ramp} {vdd})
 Xb    vdd 0 vbn vbp vcn vcp bias_ref
 
 * ==============================================================================
@@ -65,20 +67,25 @@ Sbp   vbpz vdd hz 0 swz
 Scp   vcpz vdd hz 0 swz
 
 * ==============================================================================
-* Running state for its operating point
+* Third bias_ref, on a steady supply, for the running current alone
 * ==============================================================================
-* Near the bias_ref bench's lines at the five corners, so that the operating point is the running
-* one and never the zero state, which a multiplier with a broken start-up leg also has.
-.nodeset v(vbn)=0.29 v(vbp)={vdd-0.43} v(vcn)=0.6 v(vcp)={vdd-0.7}
+* Its lines are seeded near the bias_ref bench's values at the five corners, so that the operating point is the
+* running one and never the zero state, which a multiplier with a broken start-up leg also has. Only these four
+* nets carry the .nodeset; the timed reference (Xb) and the released one (Xz) have none.
+Vr    vddr 0 dc {vdd}
+Xr    vddr 0 vbnr vbpr vcnr vcpr bias_ref
+Vmr   dmr 0 0.6
+XMmr  dmr vbnr 0 0 sg13_lv_nmos w=1u l=2u
+.nodeset v(vbnr)=0.29 v(vbpr)={vdd-0.43} v(vcnr)=0.6 v(vcpr)={vdd-0.7}
 
-.save v(vdd) i(vm) i(vmz)
+.save v(vdd) i(vm) i(vmz) i(vmr)
 .csparam rampv={ramp}
 .csparam trelv={trel}
 .csparam vsup={vdd}
 .control
-* ----- running current: the reference copy at the full supply, running state ----
+* ----- running current: the steady reference's copy, running state -------------
 op
-let irun = -i(vm)
+let irun = -i(vmr)
 let irun_ua = irun*1e6
 print irun_ua
 set irun_s = "$&irun"
