@@ -114,8 +114,9 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - A 100 us ramp at 1.32 V reaches 1.08 V 18 us before its end; a plain beta multiplier moves 10 to 20 % per volt.
      - medium
      - Cascoded beta multiplier, current within 1 % from 1.08 to 1.32 V.
-     - bias_ref bench, five corners: the current moves 0.62 to 0.72 % from 1.08 to 1.32 V. Row ``iref_supply``; ``startup`` at most
-       8.9 us (ss_cold, 1 us ramp); ``startup_zero`` (lines released from the zero state) 0.13 to 4.3 us. Crossing
+     - bias_ref bench, five corners: the current moves 0.62 to 0.72 % from 1.08 to 1.32 V. Row ``iref_supply``; ``startup``, from
+       zero, at most 8.91 us (ss_cold, 1 us ramp; ``signoff sim`` at the five corners on commit e022608); ``startup_zero``
+       (lines released from the zero state) 0.13 to 4.3 us. Crossing
        ss_hot_bcs: 1.32 % supply change (listed). Planted start-up fault caught at tt, ss_cold and ss_hot.
    * - 10
      - The first area budget summed to more than the pitch.
@@ -156,13 +157,13 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - The chopper switches run in triode, so a blanket saturation guard fails a sound circuit; benches saw one
        chopper state.
      - medium
-     - Guard names the signal-path devices and holds the chopper switches to |Vds| below 5 mV; noise and loop run
+     - Guard names the signal-path devices and holds the chopper switches to \|Vds\| below 5 mV; noise and loop run
        both chopper states and report the worse.
      - Row ``noise_saturation`` names the signal-path devices: none out of saturation at tt and ss_cold; 6, 4 and 6
        at ss_hot, ff_cold and ff_hot, where the OTA's NMOS cascodes leave saturation over the wide bias spread (open,
        listed; three recorded attempts in the note on the noise-saturation attempts: at ff_hot the guard's two
        conditions on the mirror and its cascode add up to VTn >= 4kT/q, which the kit misses by 8.6 mV). The
-       input-chopper switches' |Vds| is 0.20 to 0.63 mV (row ``chopper_vds``, five corners). Noise and loop run both chopper states; on the schematic, without mismatch,
+       input-chopper switches' \|Vds\| is 0.20 to 0.63 mV (row ``chopper_vds``, five corners). Noise and loop run both chopper states; on the schematic, without mismatch,
        the two give the same figures.
    * - 16
      - Benches that instantiate ``ctia`` would never see the drawn core, and the loop probe had no place outside it.
@@ -274,9 +275,13 @@ each bench changed are in the notes on CI time and on the packet bench's one pas
      - ``startup`` timed the current against its own final value, so a reference stuck at leakage (78 pA at
        ss_cold with the start-up leg cut) read as started.
      - high
-     - The running current comes from an operating point held in the running state; a run whose final current is
-       more than 2 % from it prints no time (both start-up rows). The start-up fault is planted for both rows.
-     - CI: the start-up fault is caught by both rows (4 of 10 runs print no time, each row); without it ``startup`` is 0.41 to 2.45 us and ``startup_zero`` 0.13 to 4.30 us.
+     - The running current comes from an operating point of a third reference on a steady supply, held in the
+       running state by a .nodeset on its own lines; a run whose final current is more than 2 % from it prints no
+       time (both start-up rows). The start-up fault is planted for both rows.
+     - CI of 991e182: the start-up fault is caught by both rows (4 of 10 runs print no time, each row). That bench's
+       .nodeset sat on the timed reference's lines, and ngspice takes it as tran uic's initial state: ``startup``
+       read 2.45 us at ss_cold, seeded. From zero (``signoff sim`` at the five corners on commit e022608):
+       ``startup`` 0.49 to 8.91 us with the 1 us ramp, 0 us with the 100 us ramp; ``startup_zero`` 0.13 to 4.30 us.
    * - 8
      - ``loop`` took 180 deg plus T's phase without checking T's sign or the operating point, so swapped OTA
        inputs could print about 270 deg.

@@ -43,9 +43,9 @@ by `make test`, 3,980 s, SIGNOFF OPEN with every open item listed); the open row
 | ENC estimate with the detector load | <= 800 e- rms | 415 e- at ss_hot (353 to 415 e- over five) | `noise` | met |
 | stretch: ENC estimate at typical | <= 400 e- rms | 378 e- at tt | `noise`, tt | met |
 | CTIA phase margin with the detector load | >= 55 deg | 62.5 deg at ff_cold (62.5 to 68.2 deg over five) | `loop`, five corners | met |
-| reference start-up, 1 us and 100 us ramps | <= 20 us | 2.45 us at ss_cold (1 us ramp) | `startup`, five corners | met |
+| reference start-up from zero, 1 us and 100 us ramps | <= 20 us | 8.91 us at ss_cold, 1 us ramp (0.49 to 8.91 us over five; 0 us with the 100 us ramp, settled before 1.08 V); `signoff sim signoff/pixel.toml startup` on commit e022608 | `startup`, five corners | met |
 | pixel power at 1 nA, DAC string included | <= 12 uW | 9.24 uW at tt, counter not included | `power`, tt | met, counter open |
-| charge removed per reset at code 32, 30 seeds | sigma/mean <= 3 % | 0.87 % at ss_hot (0.789 % tt, 0.846 % ss_cold, 0.873 % ss_hot, 0.744 % ff_cold, 0.751 % ff_hot); 150 of 150 runs print their packet | `packet`, 30 seeds a corner | met |
+| charge removed per reset at code 32, 30 seeds: sigma/mean of the mean of a chopper cycle's two resets; single resets alternate by the chopped offset (DR-14) | sigma/mean <= 3 % | 0.87 % at ss_hot (0.789 % tt, 0.846 % ss_cold, 0.873 % ss_hot, 0.744 % ff_cold, 0.751 % ff_hot); 150 of 150 runs print their packet | `packet`, 30 seeds a corner | met |
 | model against transistors, counts per pC | <= 3 % | not built | `model` | open |
 | counter function, flow slack and DRC | 0 failures, >= 0 ns, 0 | not built | `counter`, `flow` | open |
 
@@ -78,6 +78,24 @@ test`. Recorded runs outside CI: `make crossings` (block benches at the crossing
 held still, DR-2), `make noise-share` (the chopper switches' noise share, schematic), `make frame-dark` (30 dark
 seeds, several CPU-hours), `make frame-code63`, `make frame-10ms` (each chopper cycle over a 10 ms frame at ff_hot,
 DR-2, some 3.5 CPU-hours, not run yet), `make area`.
+
+Levels the pixel expects (the benches' conditions):
+
+| input | level | note |
+|---|---|---|
+| VDD | 1.08 to 1.32 V (1.2 V typical) | |
+| VREF | 0.70 V | the CTIA's input and the comparator's trip point |
+| VSPAN | VREF - 0.384 V (0.316 V) | the string's 76.8 units of 5 mV, so VTH = VREF - (64 mV + 5 mV x code) |
+| source impedance of VREF and VSPAN | 100 Ohm, 2 pF at the pin | as the benches drive them |
+
+A span set from the 64 codes alone (VREF - 0.320 V) gives thresholds about 17 % low, off the specification's
+Vth = 64 mV + 5 mV x code.
+
+Power-up order: bring up VDD and VREF before the detector's bias, and remove the bias first. IN has no clamp to VSS:
+only p+ diffusions in n-wells on VREF sit on it, so a biased detector on an unpowered pixel pulls IN below VSS, and the
+switches on IN whose gates sit at VDD (B to IN on PHI_DB, S_R on INITB) then see more than the supply across their
+thin oxide. Hold INIT high for at least 20 us after VDD reaches 1.08 V, the `startup` row's limit on the reference's
+start from zero.
 
 The project needs `signoff`, the sign-off command of this workplace, on PATH, with ngspice 45, KLayout's Python module
 in `$PYTHON_EXE`, Magic and Netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` judges every row of `signoff/pixel.limits.toml`; only its last line SIGNOFF PASS means
