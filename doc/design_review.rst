@@ -115,9 +115,10 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - medium
      - Cascoded beta multiplier, current within 1 % from 1.08 to 1.32 V.
      - bias_ref bench, five corners: the current moves 0.62 to 0.72 % from 1.08 to 1.32 V. Row ``iref_supply``; ``startup``, from
-       zero, at most 8.91 us (ss_cold, 1 us ramp; ``signoff sim`` at the five corners on commit e022608); ``startup_zero``
+       zero, at most 8.91 us (ss_cold, 1 us ramp); ``startup_zero``
        (lines released from the zero state) 0.13 to 4.3 us. Crossing
-       ss_hot_bcs: 1.32 % supply change (listed). Planted start-up fault caught at tt, ss_cold and ss_hot.
+       ss_hot_bcs: 1.32 % supply change (listed). Planted start-up fault caught by ``startup_zero`` at tt, ss_cold and
+       ss_hot, by ``startup`` at ss_cold.
    * - 10
      - The first area budget summed to more than the pitch.
      - medium
@@ -209,7 +210,7 @@ Review of the corners work
 
 The corners work was reviewed on the landed design (commit 24e3cde) by runs (a clean-clone CI run, a pixel
 transient read as waveforms, single benches) and by a reading of the benches against the specification's rows.
-Figures are from the clean-clone CI run of 991e182 unless a figure names another run; before-and-after figures of
+Figures are from the clean-clone CI run of 01ad1d3 unless a figure names another run; before-and-after figures of
 each bench changed are in the notes on CI time and on the packet bench's one pass.
 
 .. list-table:: Findings of the review of the corners work, fixes and tests
@@ -248,7 +249,7 @@ each bench changed are in the notes on CI time and on the packet bench's one pas
      - count and count_track: a 20 ns cap, the second core out of the transients, run lengths from the measured
        Cint and Vth; packet in one pass stopped at its last trigger; init_dump and overrange shorter; frame_start
        unchanged (every larger step moved a figure). No row, sample, corner or current dropped.
-     - CI run of 46068b6: 4,201 s and 481 CPU-minutes (packet 194, frame_start 139, count 46; table in the note on CI time); CI run of 991e182: 3,980 s, SIGNOFF OPEN with every open item listed. Over the 40 minutes asked for: listed (``ci_time``).
+     - CI run of 46068b6: 4,201 s and 481 CPU-minutes (packet 194, frame_start 139, count 46; table in the note on CI time); CI run of 991e182: 3,980 s; of 01ad1d3: 3,818 s and 486 CPU-minutes, SIGNOFF OPEN with every open item listed. Over the 40 minutes asked for: listed (``ci_time``).
    * - 4
      - The project rows ``frame_pair``, ``frame_vint``, ``frame_dark_pair``, ``noise_saturation``,
        ``charge_match`` and the crossings items each had three recorded attempts.
@@ -278,10 +279,10 @@ each bench changed are in the notes on CI time and on the packet bench's one pas
      - The running current comes from an operating point of a third reference on a steady supply, held in the
        running state by a .nodeset on its own lines; a run whose final current is more than 2 % from it prints no
        time (both start-up rows). The start-up fault is planted for both rows.
-     - CI of 991e182: the start-up fault is caught by both rows (4 of 10 runs print no time, each row). That bench's
-       .nodeset sat on the timed reference's lines, and ngspice takes it as tran uic's initial state: ``startup``
-       read 2.45 us at ss_cold, seeded. From zero (``signoff sim`` at the five corners on commit e022608):
-       ``startup`` 0.49 to 8.91 us with the 1 us ramp, 0 us with the 100 us ramp; ``startup_zero`` 0.13 to 4.30 us.
+     - CI of 01ad1d3, from zero: ``startup`` 0.49 to 8.91 us with the 1 us ramp, 0 us with the 100 us ramp;
+       ``startup_zero`` 0.13 to 4.30 us. Leg cut: ``startup_zero`` 29.1 us at tt, 21.1 us at ss_hot; at ss_cold the
+       reference ends at 78 pA and neither row prints a time. Before e022608 the .nodeset sat on the timed
+       reference's lines, which ngspice takes as tran uic's initial state: ``startup`` read 2.45 us at ss_cold, seeded.
    * - 8
      - ``loop`` took 180 deg plus T's phase without checking T's sign or the operating point, so swapped OTA
        inputs could print about 270 deg.

@@ -34,8 +34,8 @@ The table gives each row of the specification with its worst figure over the cor
 mirror chopper, listed) and every bench that holds it simulates its extraction (capacitance only); bias_ref, dac6
 and the one-shot are still schematics with wire-load estimates between the blocks. Cint's and Creset/CDS's units are
 sized so that the extracted core holds 50.1 fF between VINT and IN at tt (54.5 fF at ss, 45.8 fF at ff; the count
-bench's .ac). Figures come from `.ci/run` on a fresh clone of commit 991e182 (`signoff run signoff/pixel.toml`, run
-by `make test`, 3,980 s, SIGNOFF OPEN with every open item listed); the open rows are listed in `signoff/pending`.
+bench's .ac). Figures come from `.ci/run` on a fresh clone of commit 01ad1d3 (`signoff run signoff/pixel.toml`, run
+by `make test`, 3,818 s, SIGNOFF OPEN with every open item listed); the open rows are listed in `signoff/pending`.
 
 | row | limit | figure, worst corner | bench | state |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ by `make test`, 3,980 s, SIGNOFF OPEN with every open item listed); the open row
 | ENC estimate with the detector load | <= 800 e- rms | 415 e- at ss_hot (353 to 415 e- over five) | `noise` | met |
 | stretch: ENC estimate at typical | <= 400 e- rms | 378 e- at tt | `noise`, tt | met |
 | CTIA phase margin with the detector load | >= 55 deg | 62.5 deg at ff_cold (62.5 to 68.2 deg over five) | `loop`, five corners | met |
-| reference start-up from zero, 1 us and 100 us ramps | <= 20 us | 8.91 us at ss_cold, 1 us ramp (0.49 to 8.91 us over five; 0 us with the 100 us ramp, settled before 1.08 V); `signoff sim signoff/pixel.toml startup` on commit e022608 | `startup`, five corners | met |
+| reference start-up from zero, 1 us and 100 us ramps | <= 20 us | 8.91 us at ss_cold, 1 us ramp (0.49 to 8.91 us over five; 0 us with the 100 us ramp, settled before 1.08 V) | `startup`, five corners | met |
 | pixel power at 1 nA, DAC string included | <= 12 uW | 9.24 uW at tt, counter not included | `power`, tt | met, counter open |
 | charge removed per reset at code 32, 30 seeds: sigma/mean of the mean of a chopper cycle's two resets; single resets alternate by the chopped offset (DR-14) | sigma/mean <= 3 % | 0.87 % at ss_hot (0.789 % tt, 0.846 % ss_cold, 0.873 % ss_hot, 0.744 % ff_cold, 0.751 % ff_hot); 150 of 150 runs print their packet | `packet`, 30 seeds a corner | met |
 | model against transistors, counts per pC | <= 3 % | not built | `model` | open |
@@ -52,7 +52,8 @@ by `make test`, 3,980 s, SIGNOFF OPEN with every open item listed); the open row
 The core's own configuration, `signoff/core.toml`, passes: DRC with no error, LVS matched, and Creset/CDS against
 Cint within 0.063 to 0.158 % at the five corners (row `cap_match`, at most 0.5 %); its planted layout fault (one
 Creset unit on Cint's plate) is caught. The pixel's four planted faults are caught: the noise bench's DC path
-removed, the reference's start-up leg cut (by both start-up rows), and a crossed DAC coarse line (by `dac_error`).
+removed, the reference's start-up leg cut (by `startup_zero` at tt, ss_cold and ss_hot, and by `startup` at
+ss_cold, where the cut reference ends at 78 pA), and a crossed DAC coarse line (by `dac_error`).
 
 The project adds rows of its own for the design review's tests (`doc/design_review.rst` gives each with its result):
 the noise bench's guards (`noise_setpoint`, `noise_saturation`, `chopper_vds`), the DAC's output resistance, level and INL

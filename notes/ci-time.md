@@ -98,3 +98,7 @@ CI run of 991e182 (3,980 s wall, exit 0, SIGNOFF OPEN; this machine's load alone
 
 Starting the long single runs early took 221 s off the wall time; the CPU total is within the machine's spread of
 the run before.
+
+CI run of 01ad1d3 (3,818 s wall, exit 0, SIGNOFF OPEN; this machine's load alone; only the startup deck changed):
+packet 186.8, frame_start 148.8, count 41.5, init_dump 26.7, count_track 23.3, overrange 20.4, oneshot 19.4,
+charge_match 9.5, the other eight benches 9.6; 486.0 CPU-minutes in all. The startup bench's 10 runs took 1.0.
