@@ -116,9 +116,9 @@ judged on the wrong circuit), medium (a row is at risk or a budget is wrong).
      - Cascoded beta multiplier, current within 1 % from 1.08 to 1.32 V.
      - bias_ref bench, five corners: the current moves 0.62 to 0.72 % from 1.08 to 1.32 V. Row ``iref_supply``; ``startup``, from
        zero, at most 8.91 us (ss_cold, 1 us ramp); ``startup_zero``
-       (lines released from the zero state) 0.13 to 4.3 us. Crossing
-       ss_hot_bcs: 1.32 % supply change (listed). Planted start-up fault caught by ``startup_zero`` at tt, ss_cold and
-       ss_hot, by ``startup`` at ss_cold.
+       (lines released from the zero state) 0.13 to 4.3 us; planted start-up fault caught by ``startup_zero`` at tt,
+       ss_cold and ss_hot, by ``startup`` at ss_cold (these three from the clean-clone CI run of 01ad1d3). Crossing
+       ss_hot_bcs: 1.32 % supply change (listed).
    * - 10
      - The first area budget summed to more than the pitch.
      - medium
@@ -210,7 +210,7 @@ Review of the corners work
 
 The corners work was reviewed on the landed design (commit 24e3cde) by runs (a clean-clone CI run, a pixel
 transient read as waveforms, single benches) and by a reading of the benches against the specification's rows.
-Figures are from the clean-clone CI run of 01ad1d3 unless a figure names another run; before-and-after figures of
+Figures are from the clean-clone CI run of 991e182 unless a figure names another run; before-and-after figures of
 each bench changed are in the notes on CI time and on the packet bench's one pass.
 
 .. list-table:: Findings of the review of the corners work, fixes and tests
