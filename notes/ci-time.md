@@ -102,3 +102,9 @@ the run before.
 CI run of 01ad1d3 (3,818 s wall, exit 0, SIGNOFF OPEN; this machine's load alone; only the startup deck changed):
 packet 186.8, frame_start 148.8, count 41.5, init_dump 26.7, count_track 23.3, overrange 20.4, oneshot 19.4,
 charge_match 9.5, the other eight benches 9.6; 486.0 CPU-minutes in all. The startup bench's 10 runs took 1.0.
+
+CI run of 6735085 (4,446 s wall, exit 0, SIGNOFF OPEN; the same benches and figures as 01ad1d3): packet 218.4,
+frame_start 169.5, count 51.9, init_dump 34.5, count_track 28.4, overrange 24.4, oneshot 21.5, charge_match 11.1,
+the other eight benches 9.8; 569.6 CPU-minutes in all. Every bench took some 17 % longer than in the run before
+it, so this machine's speed alone moves the wall time by more than 10 minutes; 60 minutes needs the cheaper
+packet and frame-start transients with margin for that spread.
